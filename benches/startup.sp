@@ -1,0 +1,60 @@
+Akips start-up from a supply ramp, bias reference and switch stress, no controller
+.include $ROOT/benches/sensor.sp
+.include $ROOT/circuits/akips_channel.sp
+.param ramp=5u tstop=40u
+.csparam ramp={ramp}
+.csparam tstop={tstop}
+
+* SUPPLY RAMP
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+* BIAS REFERENCE
+* The bias alone, each output into a diode like the one at its block, with a probe on its line.
+xbias vdd 0 pre fb disc dac pd buf akips_bias
+vpre pre_d pre 0
+vfb fb_d fb 0
+vdisc disc_d disc 0
+vdac dac_d dac 0
+vpd pd_d pd 0
+vbuf buf_d buf 0
+xdpre pre_d pre_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdfb fb_d fb_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xddisc disc_d disc_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xddac dac_d dac_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdpd pd_d pd_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdbuf buf_d buf_d vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* CHANNEL
+* Switch held open and peak detector in reset, as while rst_n is low.
+xsens in 0 akips_sensor
+vlow low 0 0
+xch vdd 0 in low low low low low low low low vdd low low low hit aout akips_channel
+cadc aout 0 2p
+
+.control
+set num_threads=1
+tran 20n $&tstop uic
+
+* BIAS SETTLING
+* Last time any reference line is 2 % away from its final current.
+let settled = ramp
+foreach line vpre vdisc vdac vpd vbuf vfb
+  meas tran final avg i($line) from=35u to=40u
+  let error = abs(i($line)/final - 1)
+  meas tran last when error=0.02 cross=LAST
+  if last > settled
+    let settled = last
+  end
+  unlet final error last
+end
+let settle = 1e6*(settled - ramp)
+echo "settle_us = $&settle"
+
+* SWITCH NODES
+* Every net of akips_bootsw, inner ones by name; the stress script stops if one is missing.
+set wr_vecnames
+set wr_singlescale
+wrdata switch.txt v(vdd) v(xch.store) v(xch.hold) v(xch.trk)
++ v(xch.xsw.bdis) v(xch.xsw.bot) v(xch.xsw.gate) v(xch.xsw.gx) v(xch.xsw.top) v(xch.xsw.trkb) v(xch.xsw.trkbb) v(xch.xsw.trkc) v(xch.xsw.trkd) v(xch.xsw.trki) v(xch.xsw.trkm) v(xch.xsw.vddl) v(xch.xsw.z) v(xch.xsw.zx)
+.endc
+.end

@@ -1,0 +1,268 @@
+"""Threshold trim of the discriminator, one mismatch sample at one corner, in one ngspice session."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import kit_cell  # noqa: E402
+
+ELECTRON = 1.602e-19
+TARGET_E = 3000.0
+CENTER_CODE = 32
+TOP_CODE = 63
+LSB_STEP = 16
+MAX_TRANSIENTS = 24
+FULL_SCALE_C = 16e-15
+SETTLE_S = 20e-6
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+DECK = """Trim search of the discriminator threshold
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "kit_cells.spice"
+.include "@ROOT@/benches/sensor.sp"
+
+* SEARCH PARAMETERS
+.param q=1f code=32
+
+* SUPPLY, RESET AND BIAS
+* rst_n is low through the operating point, because the reference floats while hit is high.
+vd vdd 0 {vdd}
+vrst rst_in 0 pwl(0 0 2n 0 2.1n {vdd})
+xbrst rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xbias vdd 0 ib_pre ib_fb ib_disc ib_dac ib_pd ib_buf akips_bias
+vpark park vdd -0.7
+vpd park ib_pd 0
+vbuf park ib_buf 0
+
+* SENSOR AND PREAMPLIFIER
+xsensor in 0 akips_sensor
+xhit in 0 akips_hit q={q} t=20n
+xpre vdd 0 in inode inode out ib_pre ib_fb akips_preamp
+cw_inode inode 0 15f
+cw_out out 0 30f
+cpd out 0 100f
+
+* THRESHOLD CODE
+vb5 b5 0 {vdd*floor(code/32)}
+vb4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vb3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 b0 0 {vdd*(code-2*floor(code/2))}
+
+* DISCRIMINATOR
+xdisc vdd 0 out rst_n hit_core ib_disc trim_p trim_n akips_disc
+xdac vdd 0 b5 b4 b3 b2 b1 b0 ib_dac trim_p trim_n akips_thdac
+xbhit hit_core 0 0 vdd vdd hit sky130_fd_sc_hd__buf_2
+.end
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# PARSING
+
+def measured(text, name):
+    """The value of one meas result in a block of ngspice output; a failed, missing or garbled one raises."""
+    found = None
+    for line in text.splitlines():
+        if re.match(rf"\s*\.?meas\w*\s+\w+\s+{name}\b.*failed", line, re.I):
+            raise SimulationError(f"the measure {name} failed")
+        match = re.match(rf"\s*{name}\s*=\s*(\S+)", line, re.I)
+        if match:
+            found = match.group(1)
+    if found is None:
+        raise SimulationError(f"ngspice printed no value for {name}")
+    if not re.fullmatch(NUMBER, found):
+        raise SimulationError(f"ngspice printed {name} = {found}, which is not a number")
+    return float(found)
+
+
+def check_output(text):
+    """Raise on any line that voids a run."""
+    for line in text.splitlines():
+        if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", line, re.I):
+            raise SimulationError(line.strip())
+
+
+# SEARCH
+
+def bisect(fires, low, high, steps):
+    """Bracket of the smallest charge (in electrons) that fires, after a number of halvings of [low, high].
+
+    fires(electrons) must be monotonic: False below the threshold and True above it."""
+    if not high > low or steps < 1:
+        raise ValueError("a bisection needs a nonempty bracket and at least one step")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if fires(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def inside(bracket, window):
+    """The bracket's middle, once it is clear that the threshold lies inside the window searched."""
+    low, high = bracket
+    if low == window[0] or high == window[1]:
+        raise SimulationError(f"the threshold lies outside the window of {window[0]:.0f} to {window[1]:.0f} e-")
+    return 0.5 * (low + high)
+
+
+def lsb_between(code_a, threshold_a, code_b, threshold_b):
+    """Electrons per code from two thresholds; the threshold must rise with the code."""
+    if code_a == code_b:
+        raise ValueError("the LSB needs two different codes")
+    lsb = (threshold_b - threshold_a) / (code_b - code_a)
+    if not lsb > 0:
+        raise ValueError(f"the threshold does not rise with the code ({lsb:.1f} e- a code)")
+    return lsb
+
+
+def second_code(threshold_center):
+    """The code at which the LSB is measured, on the side of the target, so that the trimmed code lies between."""
+    return CENTER_CODE + LSB_STEP if threshold_center < TARGET_E else CENTER_CODE - LSB_STEP
+
+
+def code_for(code_known, threshold_known, lsb, target=TARGET_E):
+    """Nearest code to the target, clipped to the DAC's range."""
+    code = code_known + round((target - threshold_known) / lsb)
+    return max(0, min(TOP_CODE, code))
+
+
+def after_full_scale(threshold_e, shift_v, gain_v_per_e):
+    """Threshold of a later hit, where the preamplifier output sits shift_v above the reference."""
+    if not gain_v_per_e > 0:
+        raise ValueError("the preamplifier gain must be positive")
+    return threshold_e - shift_v / gain_v_per_e
+
+
+# NGSPICE SESSION
+
+class Session:
+    """One ngspice process fed with commands, so that the mismatch sample holds for the whole search."""
+
+    def __init__(self, deck, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1, cwd=deck.parent)
+        self.count = 0
+        self.transients = 0
+        self.send(["set num_threads=1"])
+
+    def send(self, commands):
+        self.count += 1
+        marker = f"trim_block_{self.count}_done"
+        for command in [*commands, f"echo {marker}"]:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                text = "".join(lines)
+                check_output(text)
+                return text
+            lines.append(line)
+        raise SimulationError("ngspice stopped in the middle of a search")
+
+    def transient(self, charge, code, stop, step, measures):
+        self.transients += 1
+        start = time.monotonic()
+        text = self.send([f"alterparam q={charge:.6e}", f"alterparam code={code}", "reset",
+                          "save v(hit) v(out) v(xdisc.ref)", f"tran {step:g} {stop:g}", *measures])
+        self.log.write(f"* transient {self.transients} took {time.monotonic() - start:.1f} s\n")
+        if "No. of Data Rows" not in text:
+            raise SimulationError("a transient produced no data")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        finally:
+            self.log.close()
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = folder / "trim.sp"
+    text = DECK.replace("@HEADER@", os.environ["SIGNOFF_HEADER"]).replace("@NETLIST@", os.environ["SIGNOFF_NETLIST"])
+    deck.write_text(text.replace("@ROOT@", str(Path.cwd())))
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    (folder / "kit_cells.spice").write_text(kit_cell(library.read_text(), "sky130_fd_sc_hd__buf_2"))
+
+    session = Session(deck, folder / "trim.log")
+    try:
+        def fires_at(code):
+            def fires(electrons):
+                if session.transients >= MAX_TRANSIENTS:
+                    raise SimulationError(f"the search needs more than {MAX_TRANSIENTS} transients")
+                out = session.transient(electrons * ELECTRON, code, 150e-9, 1e-9, ["meas tran hit_max max v(hit)"])
+                return measured(out, "hit_max") > 0.5 * vdd
+            return fires
+
+        # CODE 32
+        window = (0.0, 8000.0)
+        center = inside(bisect(fires_at(CENTER_CODE), *window, 8), window)
+
+        # LSB
+        other = second_code(center)
+        guess = center + (other - CENTER_CODE) * 140.0
+        window = (guess - 1500.0, guess + 1500.0)
+        lsb = lsb_between(CENTER_CODE, center, other, inside(bisect(fires_at(other), *window, 6), window))
+
+        # CHOSEN CODE
+        code = code_for(CENTER_CODE, center, lsb)
+        guess = center + (code - CENTER_CODE) * lsb
+        window = (guess - 500.0, guess + 500.0)
+        threshold = inside(bisect(fires_at(code), *window, 5), window)
+
+        # ONE CORRECTION
+        # A code step that the LSB did not predict (DNL at a major carry) moves the threshold by more
+        # than half an LSB, so the search moves one more time and confirms again.
+        better = code_for(code, threshold, lsb)
+        if better != code:
+            code, guess = better, threshold + (better - code) * lsb
+            window = (guess - 500.0, guess + 500.0)
+            threshold = inside(bisect(fires_at(code), *window, 5), window)
+
+        # AFTER A FULL-SCALE HIT
+        # The output is compared with the reference 20 us after a 16 fC hit, when the tail has decayed,
+        # and the change of their difference is referred to the input with this hit's own gain.
+        out = session.transient(FULL_SCALE_C, code, SETTLE_S + 20e-9, 20e-9, [
+            "meas tran out_before find v(out) at=15n",
+            "meas tran ref_before find v(xdisc.ref) at=15n",
+            f"meas tran out_after find v(out) at={SETTLE_S:g}",
+            f"meas tran ref_after find v(xdisc.ref) at={SETTLE_S:g}",
+            "meas tran out_peak max v(out) from=15n to=200n"])
+        values = {name: measured(out, name) for name in ("out_before", "ref_before", "out_after", "ref_after", "out_peak")}
+        gain = (values["out_peak"] - values["out_before"]) / (FULL_SCALE_C / ELECTRON)
+        shift = (values["out_after"] - values["ref_after"]) - (values["out_before"] - values["ref_before"])
+        after = after_full_scale(threshold, shift, gain)
+    finally:
+        session.close()
+
+    print(f"threshold_e = {threshold:.1f}")
+    print(f"code = {code}")
+    print(f"lsb_e = {lsb:.2f}")
+    print(f"threshold_after_fs_e = {after:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

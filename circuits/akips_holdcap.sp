@@ -1,0 +1,8 @@
+* akips_holdcap
+.subckt akips_holdcap top vss
+* HOLD CAPACITOR
+xc1 top vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, four equal units for common-centroid placement
+xc2 top vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc3 top vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc4 top vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+.ends
