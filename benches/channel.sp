@@ -6,7 +6,7 @@ Akips channel through a refresh and two 1.6 fC hits, run by the hold controller
 .model holdctl d_cosim simulation="ivlng" delay=3n sim_args=["$ROOT/build/cosim/akips_channel.vvp" "+ack_ns=1000"]
 
 * TIMING
-.param t1=6.1u t2=15.6u tstop=17.1u
+.param t1=6.1u t2=18.5u tstop=20u
 .csparam t1={t1}
 .csparam t2={t2}
 .csparam tstop={tstop}

@@ -36,7 +36,7 @@ let vnoise = sqrt(onoise_total)
 
 * HIT
 save xch.out
-tran 20p 400n
+tran 50p 300n
 let step = v(xch.out) - op1.baseline
 meas tran peak max step from=100n to=300n
 let lo = 0.1*peak

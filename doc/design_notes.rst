@@ -101,6 +101,16 @@ Controller and benches
   preamplifier output still carries the hit's tail, so the reference keeps the tail's level and the next
   1.6 fC hit is not seen for milliseconds. This is open. The bypass should end only once the reference has
   settled to the baseline, or take the baseline from the reset of the peak detector.
+- A 1.6 fC hit at the re-arm after a 16 fC readout reads 0.26 % of full scale low at tt (0.25 to 0.30 % at
+  the four corners), against the 0.1 % of the project's row. First attempt: the controller waits for the
+  discriminator to stay low for 300 cycles (6 us) before the recovery reset, which removed the tail of the
+  hit itself. What is left is about 0.6 mV of slow undershoot of the preamplifier after a large hit, which
+  the next attempt must take on in the preamplifier or by a longer wait.
+- In the channel bench the second hit came at 15.6 us, before the channel had re-armed at the slow corners,
+  where the preamplifier decays in 1.4 to 1.65 us, so the second readout was missing. The second hit now
+  comes at 18.5 us.
+- At slow_cold the peak detector had no operating point, because its bleed used ``nfet_01v8`` of L = 20 um,
+  which has none at ss and 0 C. The bleed is sixteen devices of L = 10 um in series.
 - The pile-up case first compared the buffer output just before ``ack`` with its own value at readout start,
   which measured the follower's slow settling at the low end of its range as a disturbance. It is now
   compared with a lone 1.6 fC hit read out the same way.

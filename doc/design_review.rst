@@ -87,7 +87,7 @@ First review
      - minor
      - ``ack`` is synchronised and acts only on a rising edge after ``valid``, 500 cycles without it
        release the hold and set ``timeout``, and ``rst_n`` is released through a synchroniser.
-     - logic bench (pending)
+     - ``controller_sequences`` row; logic bench (pending)
    * - R12
      - The budgets missed terms (linear INL sum, output load, pair area, MIM spread, bias resistor).
      - minor
@@ -111,14 +111,14 @@ Second review
        hold node and overstresses the switch at release.
      - serious
      - The controller forces the charger off from the opening of the switch until the recovery reset.
-     - ``pileup`` case of ``inl`` (``pileup_error_pct`` and the stress over its cycle)
+     - ``pileup`` row from ``inl`` and the ``switch_stress`` row over its cycle
    * - S2
      - A hit one cycle before a refresh is still in the synchroniser, so the refresh resets over its peak.
      - serious
      - ``busy`` rises three cycles before a refresh, and an edge seen in them cancels the refresh and is
        held as usual. After every reset the channel re-arms only if the discriminator stayed low for
        three more cycles, otherwise it recovers again.
-     - logic bench (pending)
+     - ``controller_sequences`` row (directed RTL sequences); logic bench (pending)
    * - S3
      - The input node sits above the output by the mean feedback current times the feedback resistor, so
        a reference taken from it moves the threshold at high hit rates.
@@ -134,10 +134,11 @@ Second review
      - The channel re-arms on the previous hit's tail, and recovery from full scale is never checked.
      - serious
      - The controller waits for the discriminator to stay low for ``QUIET`` cycles before it resets.
-     - ``rearm`` case of ``inl`` (``rearm_error_pct``)
+     - ``rearm_after_full_scale`` row from ``inl`` (pending, -0.26 % at tt)
    * - S6
      - Reset and refresh open the switch while the storage resets, so the hold capacitor keeps old charge.
      - serious
      - After the bootstrap capacitor recharges, the switch closes with the peak detector still in reset
        for ``CLEAR`` cycles, after ``rst_n`` and in every refresh.
-     - ``reset`` case of ``inl`` (``reset_error_pct``)
+     - ``reset_during_hold`` row from ``inl`` (pending: the hold capacitor is cleared, but the
+       discriminator reference keeps the tail after ``rst_n``)

@@ -26,7 +26,41 @@ at the typical corner (tt, 1.8 V, 27 C) unless a column says otherwise, as print
 `signoff sim signoff/akips.toml BENCH --corner tt`. The limits are the specification's; project rows are
 marked.
 
-RESULTS_TABLE
+The table gives every row of the specification and the project's own rows (marked), from one
+`signoff run signoff/akips.toml` of the schematic on this machine, except the channel rows at slow_cold
+and slow_hot, which come from `signoff sim signoff/akips.toml channel --corner slow_cold,slow_hot` after the
+second hit of the channel bench was moved later for the slow corners. Where a row holds at several corners,
+the worst corner is named.
+
+| row | limit | tt | worst of the four corners | status |
+|---|---|---|---|---|
+| `function_typ`, 1.6 fC carried to the buffer output | 85 to 105 % | 88.2 % | | met |
+| `function`, the same at every corner | 85 to 105 % | 88.2 % | 85.1 % (fast_hot) | met |
+| `fires_once`, discriminator edges for one 1.6 fC hit with noise | exactly 1 | 1 | 1 | met |
+| `inl`, best fit over 1.6 to 16 fC | at most 1 % of full scale | 0.082 % | 0.261 % (fast_hot) | met on the schematic core |
+| `inl_stretch` | at most 0.5 % | 0.082 % | 0.261 % (fast_hot) | met |
+| `switch_stress`, any terminal pair of the switch | at most 1.98 V | 1.920 V | 1.960 V (slow_cold, 32 fC) | met |
+| `droop`, 16 fC over 5 us | at most 2 mV | | 0.029 mV (fast_hot) | met |
+| `enc`, tt and slow corners | at most 550 e- | 240 e- | 281 e- (slow_hot) | met |
+| `rise_time`, 10 to 90 % at 1.6 fC | at most 7 ns | 6.37 ns | 7.65 ns (slow_hot) | pending |
+| `jitter` (stretch), rise time over SNR | at most 250 ps | 153 ps | 215 ps (slow_hot) | met |
+| `threshold` after trim, 20 samples a corner | 2700 to 3300 e- | | 2901 to 3109 e- (80 samples) | met |
+| `power` at 1.8 V | at most 450 uW | 361 uW | | met |
+| `preamp_stability`, phase margin | at least 60 deg | 88.1 deg | 87.4 deg (slow_cold) | met |
+| `peakdet_stability`, worse of idle and charging | at least 45 deg | 56.1 deg | 28.0 deg (slow_cold) | pending |
+| `startup`, bias within 2 % after the ramp | at most 20 us | 0 us | 0 us | met |
+| `recovered` (project), idle level after a hit cycle | within 0.24 mV | -0.064 mV | -0.064 mV (tt) | met |
+| `rearm_function` (project), second 1.6 fC hit | 85 to 105 % | 92.2 % | 87.2 % (fast_hot) | met |
+| `pileup` (project), 16 fC during a 1.6 fC readout | within 0.1 % | 0.002 % | 0.003 % (fast_hot) | met |
+| `rearm_after_full_scale` (project) | within 0.1 % | -0.26 % | -0.30 % (fast_hot) | pending |
+| `reset_during_hold` (project) | within 0.1 % | -9.4 % | -9.8 % (slow_hot) | pending |
+| `controller_sequences` (project), directed RTL checks | 0 failures | 0 | | met |
+| `model_agreement`, `logic_bench`, `logic_reset`, `flow_*` | | | | not built yet |
+
+Other figures of the same run at tt: gain 14.6 mV/fC, preamplifier baseline 0.576 V, settling of the shared
+input 62 ns from the far end of its range, noise injected in the channel bench 0.64 mV rms at the
+preamplifier output, switch gate drive 1.51 V at the hold, and the trimmed codes span the DAC (LSB near
+140 e-).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -89,7 +123,20 @@ CI runs `.ci/run`, which installs what it uses and then calls `make check`.
 
 ## Run time
 
-RUN_TIME_TABLE
+Measured in the `signoff run` above, on 8 cores (times are per run, under full load):
+
+| bench | runs | seconds a run | CPU minutes |
+|---|---|---|---|
+| `trim` | 4 corners x 20 samples | 27 to 40 | 40 |
+| `inl` | 4 corners, 14 whole hit cycles each | 916 to 1097 | 68 |
+| `channel` | 4 | 213 to 231 | 15 |
+| `preamp` | 4 | 140 to 171 | 10 |
+| `stability`, `startup` | 4 each | 18 to 27 | 3 |
+| `droop`, `sequences` | 1 each | 42, under 1 | 1 |
+| planted faults | 2, each at every corner of its row | | about 10 |
+
+The whole `signoff run` took 22 minutes of wall time and 153 CPU minutes, so a 2-core machine needs
+about 80 minutes. The preamp bench was cut to a 50 ps step after this run (about 60 s at tt alone).
 
 ## Documents
 
