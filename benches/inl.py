@@ -16,7 +16,7 @@ ABOVE_RANGE_FC = 32.0
 
 # RUN LENGTH
 # Each run stops once the channel has re-armed after its last hit (the sequencer's done), and never
-# later than LONGEST, whose end without a re-arm fails the run.
+# later than LONGEST. A channel that never re-arms fails the run through its t_rearm measure.
 CYCLE = 20e-9
 FIRST_HIT = 1.0e-6
 ACK_NS = 200
@@ -24,8 +24,6 @@ LONGEST = 40e-6
 
 SWITCH = "xrig.xch.xsw"
 SWITCH_PORTS = {"vdd": "vdd", "vss": "0", "a": "xrig.xch.store", "b": "xrig.xch.hold", "trk": "xrig.xch.trk"}
-
-
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
 
 

@@ -66,16 +66,19 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending`, whic
 
 ## Blocks
 
+The currents come from each block's own design runs on the schematic at tt, and the channel's total is the
+`power` row above.
+
 | cell | function | current at 1.8 V, tt |
 |---|---|---|
 | `akips_bias` | constant-gm reference with `res_high_po` and a start-up branch | 10 uA |
 | `akips_preamp` | charge-sensitive amplifier with Cc, lvt input, cascode, MOS feedback resistor | 101 uA |
 | `akips_disc` | three-stage discriminator, 4.8 mV hysteresis, reference filtered from the preamp output | 14 uA |
 | `akips_thdac` | 6-bit current-steering threshold DAC with a pedestal | 1.6 uA |
-| `akips_peakdet` | OTA and mirror charger onto 0.5 pF, reset as a two-way follower | 13.5 uA |
-| `akips_bootsw` | bootstrapped NMOS switch with protection devices and a hold-side dummy | dynamic |
+| `akips_peakdet` | OTA and mirror charger onto 0.5 pF, a 5 nA bleed, reset as a two-way follower | about 20 uA |
+| `akips_bootsw` | bootstrapped NMOS switch with protection devices, an inner logic supply and a hold-side dummy | dynamic |
 | `akips_holdcap` | 1 pF of `cap_mim_m3_1` in four units | none |
-| `akips_buffer` | PMOS follower and select switch onto the shared ADC input | 40 uA |
+| `akips_buffer` | PMOS follower with a bootstrapped drain, cascoded source and select switch onto the shared ADC input | 51 uA |
 | `akips_holdctl` | hold controller (RTL), run in ngspice through `d_cosim` | |
 
 `circuits/akips_channel.sp` is the top level. It places the kit's `sky130_fd_sc_hd` buffers at the logic
@@ -136,7 +139,9 @@ Measured in the `signoff run` above, on 8 cores (times are per run, under full l
 | planted faults | 2, each at every corner of its row | | about 10 |
 
 The whole `signoff run` took 22 minutes of wall time and 153 CPU minutes, so a 2-core machine needs
-about 80 minutes. The preamp bench was cut to a 50 ps step after this run (about 60 s at tt alone).
+about 80 minutes. The preamp bench was cut to a 50 ps step after this run (about 60 s at tt alone). The
+whole CI (`.ci/run` in a fresh clone with an empty `HOME`, faults included) then took 23 minutes on the
+same 8 cores and ended with `SIGNOFF OPEN`: every failed item is in `signoff/pending`.
 
 ## Documents
 
