@@ -25,8 +25,8 @@ Preamplifier
   another width bin and at another drain voltage than the real one. The replica is now one W = 5 um finger
   of the input device, cascoded to the input's drain voltage.
 - With the real loads (discriminator, and the peak detector's 10 kOhm and 0.2 pF input filter) in place of a
-  0.2 pF stand-in, the rise time at 1.6 fC grew from 4.1 ns to 6.3 ns at tt. It meets the 7 ns row at tt,
-  and the slow corners are not yet run with these loads.
+  0.2 pF stand-in, the rise time at 1.6 fC grew from 4.1 ns to 6.4 ns at tt. It meets the 7 ns row at tt
+  but reads 7.65 ns at slow_hot, where no attempt has been made yet.
 - In one of 20 mismatch samples at tt the output was still 27 mV above its baseline 20 us after a 16 fC
   hit. The feedback device runs in weak inversion from a replica, so its mismatch acts exponentially on the
   decay time. This is open and is taken with the mismatch work.
@@ -99,8 +99,11 @@ Controller and benches
 
 - A ``rst_n`` pulse during a 16 fC hold bypasses the discriminator's reference filter while the
   preamplifier output still carries the hit's tail, so the reference keeps the tail's level and the next
-  1.6 fC hit is not seen for milliseconds. This is open. The bypass should end only once the reference has
-  settled to the baseline, or take the baseline from the reset of the peak detector.
+  1.6 fC hit is not seen for milliseconds. First attempt: the controller clears the hold capacitor with the
+  switch closed and the peak detector in reset after ``rst_n``, which removed the old charge on the hold
+  node but not the reference's error, so the ``reset_during_hold`` row reads -9.0 to -9.8 % at the four
+  corners. This is open. The bypass should end only once the reference has settled to the baseline, or take
+  the baseline from the reset of the peak detector.
 - A 1.6 fC hit at the re-arm after a 16 fC readout reads 0.26 % of full scale low at tt (0.25 to 0.30 % at
   the four corners), against the 0.1 % of the project's row. First attempt: the controller waits for the
   discriminator to stay low for 300 cycles (6 us) before the recovery reset, which removed the tail of the
