@@ -131,7 +131,7 @@ Measured in the `signoff run` above, on 8 cores (times are per run, under full l
 | bench | runs | seconds a run | CPU minutes |
 |---|---|---|---|
 | `trim` | 4 corners x 20 samples | 27 to 40 | 40 |
-| `inl` | 4 corners, 14 whole hit cycles each | 916 to 1097 | 68 |
+| `inl` | 4 corners, 13 whole hit cycles each | 916 to 1097 | 68 |
 | `channel` | 4 | 213 to 231 | 15 |
 | `preamp` | 4 | 140 to 171 | 10 |
 | `stability`, `startup` | 4 each | 18 to 27 | 3 |
