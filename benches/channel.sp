@@ -3,7 +3,7 @@ Akips channel through a refresh and two 1.6 fC hits, run by the hold controller
 .include $ROOT/benches/rig.sp
 .include $ROOT/benches/noise.sp
 .include $ROOT/circuits/akips_channel.sp
-.model holdctl d_cosim simulation="ivlng" delay=3n sim_args=["$ROOT/build/cosim/akips_channel.vvp" "+ack_ns=1000"]
+.model holdctl d_cosim simulation="ivlng" delay=12n sim_args=["$ROOT/build/cosim/akips_channel.vvp" "+ack_ns=1000"]
 
 * TIMING
 .param t1=6.1u t2=18.5u tstop=20u
@@ -39,7 +39,7 @@ vpark park 0 {vdd-0.3}
 .control
 set num_threads=1
 save v(xrig.xch.out) v(xrig.xch.store) v(xrig.xch.xbuf.fol) v(aout) v(hit) v(sample) v(xrig.rd) v(busy) i(vdd)
-tran 2n $&tstop
+tran 10n $&tstop
 
 * READOUT
 meas tran t_sel1 when v(xrig.rd)=0.9 rise=1

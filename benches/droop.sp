@@ -2,7 +2,7 @@ Droop of a full-scale hold at the buffer output over 5 us, run by the hold contr
 .include $ROOT/benches/sensor.sp
 .include $ROOT/benches/rig.sp
 .include $ROOT/circuits/akips_channel.sp
-.model holdctl d_cosim simulation="ivlng" delay=3n sim_args=["$ROOT/build/cosim/akips_channel.vvp" "+ack_ns=5300"]
+.model holdctl d_cosim simulation="ivlng" delay=12n sim_args=["$ROOT/build/cosim/akips_channel.vvp" "+ack_ns=5300"]
 .param t1=1u tstop=7u
 .csparam tstop={tstop}
 
@@ -24,7 +24,7 @@ vpark park 0 0.2
 .control
 set num_threads=1
 save v(aout) v(sample) v(xrig.xch.hold)
-tran 2n $&tstop
+tran 10n $&tstop
 meas tran t_sample when v(sample)=0.9 rise=1
 let t_end = t_sample + 5e-6
 meas tran start find v(aout) at=$&t_sample

@@ -19,8 +19,16 @@ ABOVE_RANGE_FC = 32.0
 # later than LONGEST. A channel that never re-arms fails the run through its t_rearm measure.
 CYCLE = 20e-9
 FIRST_HIT = 1.0e-6
+AFTER_REFRESH = 6.2e-6
 ACK_NS = 200
-LONGEST = 40e-6
+LONGEST = 60e-6
+
+# TIME STEP
+# The controller's outputs leave 12 ns after the clock edge, more than the 10 ns step limit, because
+# d_cosim truncates a step that would pass an output change by more than its delay. Against 2 ns and
+# 3 ns the held value moved by 0.05 mV and the run took half the time.
+STEP = 10e-9
+DELAY_NS = 12
 
 SWITCH = "xrig.xch.xsw"
 SWITCH_PORTS = {"vdd": "vdd", "vss": "0", "a": "xrig.xch.store", "b": "xrig.xch.hold", "trk": "xrig.xch.trk"}
@@ -39,7 +47,8 @@ def reset_source(pulses):
     return "vrst rst_src 0 pwl(" + " ".join(points) + ")"
 
 
-def write_deck(folder, name, hits, armings, pulses=(), park=None, samples=1, nodes=(), ack_ns=ACK_NS, late=None):
+def write_deck(folder, name, hits, armings, pulses=(), park=None, samples=1, nodes=(), ack_ns=ACK_NS, late=None,
+               rearm=2):
     """A whole-cycle deck of the channel and its controller; the figures are echoed as name = value."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -53,7 +62,8 @@ def write_deck(folder, name, hits, armings, pulses=(), park=None, samples=1, nod
         "let drive = v(xrig.xch.xsw.gate) - v(xrig.xch.store)",
         "let before_open = t_open - 1e-9",
         "meas tran gate_drive find drive at=$&before_open",
-        "meas tran t_rearm when v(busy)=0.9 fall=2",
+        f"meas tran t_ready when v(busy)=0.9 fall={rearm - 1}",
+        f"meas tran t_rearm when v(busy)=0.9 fall={rearm}",
         "meas tran gate_max max v(xrig.xch.xsw.gate)",
     ]
     for index in range(1, samples + 1):
@@ -63,8 +73,8 @@ def write_deck(folder, name, hits, armings, pulses=(), park=None, samples=1, nod
     late = first + 0.15e-6 if late is None else late
     measures.append(f"meas tran aout_late find v(aout) at={late:.4e}")
     echo = " ".join(f"{value} = $&{value}" for value in
-                    ["out0", "fol0", "out_peak", "gate_drive", "gate_max", "hold1", "t_rearm", "aout_late"]
-                    + [f"t_sample{i}" for i in range(1, samples + 1)] + [f"aout{i}" for i in range(1, samples + 1)])
+                    ["out0", "fol0", "out_peak", "gate_drive", "gate_max", "hold1", "t_ready", "t_rearm",
+                     "aout_late"] + [f"t_sample{i}" for i in range(1, samples + 1)] + [f"aout{i}" for i in range(1, samples + 1)])
     probes = " ".join(f"v({net})" for net in nodes)
     text = f"""* {name}
 .include {header}
@@ -73,7 +83,7 @@ def write_deck(folder, name, hits, armings, pulses=(), park=None, samples=1, nod
 .include {ROOT}/benches/sensor.sp
 .include {ROOT}/benches/rig.sp
 .include {ROOT}/circuits/akips_channel.sp
-.model holdctl d_cosim simulation="ivlng" delay=3n sim_args=["{ROOT}/build/cosim/akips_channel.vvp" "+ack_ns={ack_ns}" "+armings={armings}"]
+.model holdctl d_cosim simulation="ivlng" delay={DELAY_NS}n sim_args=["{ROOT}/build/cosim/akips_channel.vvp" "+ack_ns={ack_ns}" "+armings={armings}"]
 
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
@@ -89,7 +99,7 @@ vpark park 0 {park}
 .control
 set num_threads=1
 stop when v(done) gt 0.9
-tran 2n {LONGEST:.4e}
+tran {STEP:g} {LONGEST:.4e}
 {chr(10).join(measures)}
 echo "{echo}"
 set wr_vecnames
@@ -113,7 +123,7 @@ def run(folder, name, hits, armings, lost_ok=False, **options):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
     samples = options.get("samples", 1)
-    names = ["out0", "fol0", "out_peak", "gate_drive", "gate_max", "hold1", "t_rearm", "aout_late"] \
+    names = ["out0", "fol0", "out_peak", "gate_drive", "gate_max", "hold1", "t_ready", "t_rearm", "aout_late"] \
         + [f"aout{i}" for i in range(1, samples + (0 if lost_ok else 1))]
     figures = measure.read_figures(log, names)
     if lost_ok:
@@ -122,6 +132,8 @@ def run(folder, name, hits, armings, lost_ok=False, **options):
             figures.update(measure.read_figures(log, [last]))
         except ValueError:
             figures[last] = None
+    if figures["t_ready"] > hits[0][1] - 0.1e-6:
+        raise RuntimeError(f"{name}: the channel was not armed before its first hit")
     columns = switch_stress.read_waveforms(folder / f"{name}.stress")
     worst = switch_stress.worst_pair(os.environ["SIGNOFF_NETLIST"], columns, SWITCH, SWITCH_PORTS)
     figures["stress"] = (worst[0], f"{worst[1]} {worst[2]}")
@@ -155,10 +167,13 @@ def main():
     steps = []
     stress = []
     results = {}
+    # The 1.6 fC hit is read out late as well, as the reference of the pile-up case below.
+    late = FIRST_HIT + 1.0e-6
     for charge in CHARGES_FC + [ABOVE_RANGE_FC]:
         park = "0.2" if charge >= 8.0 else None
         name = f"hit_{charge:g}fc".replace(".", "p")
-        figures = run(folder, name, [(charge, FIRST_HIT)], 2, park=park, nodes=nodes)
+        timing = {"ack_ns": 1000, "late": late} if charge == CHARGES_FC[0] else {}
+        figures = run(folder, name, [(charge, FIRST_HIT)], 2, park=park, nodes=nodes, **timing)
         results[charge] = figures
         stress.append((figures["stress"][0], name, figures["stress"][1]))
         if charge in CHARGES_FC:
@@ -171,8 +186,7 @@ def main():
     # The 16 fC hit comes after readout start and well before ack. The buffer output just before ack is
     # compared with that of a lone 1.6 fC hit read out the same way, so slow settling cancels.
     second = FIRST_HIT + 0.4e-6
-    late = FIRST_HIT + 1.0e-6
-    alone = run(folder, "pileup_reference", [(1.6, FIRST_HIT)], 2, nodes=nodes, ack_ns=1000, late=late)
+    alone = results[CHARGES_FC[0]]
     figures = run(folder, "pileup", [(1.6, FIRST_HIT), (16.0, second)], 2, nodes=nodes, ack_ns=1000, late=late)
     stress.append((figures["stress"][0], "pileup", figures["stress"][1]))
     pileup = 100 * (figures["aout_late"] - alone["aout_late"]) / full_scale
@@ -191,6 +205,18 @@ def main():
     stress.append((figures["stress"][0], "reset", figures["stress"][1]))
     reset_error = held_error(figures["aout2"], results[1.6]["fol0"], isolated, full_scale, "reset")
 
+    # HOLDS AFTER A REFRESH
+    # The hit comes after the first idle refresh, so the bootstrap capacitor was last charged by a
+    # refresh and not by the reset sequence. Each is compared with the first hold after rst_n.
+    refreshed = {}
+    for charge in (CHARGES_FC[0], FULL_SCALE_FC):
+        name = f"refresh_{charge:g}fc".replace(".", "p")
+        park = "0.2" if charge >= 8.0 else None
+        figures = run(folder, name, [(charge, AFTER_REFRESH)], 3, park=park, nodes=nodes, rearm=3)
+        stress.append((figures["stress"][0], name, figures["stress"][1]))
+        step = figures["aout1"] - figures["fol0"]
+        refreshed[charge] = 100 * (step - steps[CHARGES_FC.index(charge)]) / full_scale
+
     worst = max(stress)
     top = results[FULL_SCALE_FC]
     print(f"inl_pct = {inl:.4f}")
@@ -201,6 +227,10 @@ def main():
     print(f"pileup_error_pct = {pileup:.4f}")
     print(f"rearm_error_pct = {rearm_error:.4f}")
     print(f"reset_error_pct = {reset_error:.4f}")
+    print(f"refresh_error_small_pct = {refreshed[CHARGES_FC[0]]:.4f}")
+    print(f"refresh_error_full_pct = {refreshed[FULL_SCALE_FC]:.4f}")
+    print(f"dead_time_small_us = {1e6 * (results[CHARGES_FC[0]]['t_rearm'] - FIRST_HIT):.3f}")
+    print(f"dead_time_full_us = {1e6 * (top['t_rearm'] - FIRST_HIT):.3f}")
     print(f"baseline_v = {top['out0']:.4f}")
     print(f"full_scale_v = {top['out_peak']:.4f}")
     print(f"hold_full_scale_v = {top['hold1']:.4f}")

@@ -21,9 +21,9 @@ aclock rate dclk clock
 * HOLD CONTROLLER AND ADC SEQUENCER
 abridge_in [rst_n hit] [drst ddisc] bridge_in
 .model bridge_in adc_bridge in_low=0.8 in_high=0.8 rise_delay=100p fall_delay=100p
-acontrol [dclk drst ddisc] [dtrk dpdr dpdo drd dboost dvalid dbusy dtimeout dsel dack dsample dpre ddone] holdctl
-abridge_out [dtrk dpdr dpdo drd dboost dvalid dbusy dtimeout dsel dack dsample dpre ddone]
-+ [trk pd_rst pd_off rd boost valid busy timeout sel ack sample precharge done] bridge_out
+acontrol [dclk drst ddisc] [dtrk dpdr dpdo drd dboost dvalid dbusy dtimeout dstuck dsel dack dsample dpre ddone] holdctl
+abridge_out [dtrk dpdr dpdo drd dboost dvalid dbusy dtimeout dstuck dsel dack dsample dpre ddone]
++ [trk pd_rst pd_off rd boost valid busy timeout stuck sel ack sample precharge done] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * CHANNEL

@@ -46,6 +46,9 @@ def read_devices(netlist_path, cell="akips_bootsw"):
             continue
         if head.startswith(".ends"):
             break
+        # Capacitors of an extracted netlist are wiring, not devices, so they carry no stress limit.
+        if head.startswith("c") and len(words) >= 4:
+            continue
         if not head.startswith("x"):
             raise StressError(f"unexpected element in {cell}: {line}")
         nodes = [w for w in words[1:] if "=" not in w]

@@ -2,19 +2,16 @@
 .subckt akips_buffer vdd vss in aout sel boost ib_buf
 
 * BIAS
-xref1 refs ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA reference, a twentieth of xsrc
-xref2 ib_buf vcas refs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrcc, so xref1 and xsrc share their drain voltage
-xcopy ncopy ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA
+xref ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA reference, a twentieth of xsrc
+xcopy ncopy ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
 xndio ncopy ncopy vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncas vcas ncopy vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbst vbst ncopy vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcas vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.15 V across xsrc at slow_cold
 xpbst vbst vbst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, an eightieth of xbst
 
 * CURRENT SOURCE
-xsrc srcm ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA
-xsrcc fol vcas srcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, needs 0.27 V below vdd in all
-
+* One wide device at L = 1 instead of a cascode: it holds its current down to about 0.17 V below vdd,
+* where the cascode needed 0.27 V and ran out at full scale at ss, 1.62 V, 0 C with low passives.
+xsrc fol ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, Vdsat near 0.1 V, output conductance under 1 % of the follower's gm
 * FOLLOWER
 * The follower drain is driven a fixed step below its source by xdrn, whose gate follows the hold
 * node through xsh, so the short follower sees a constant drain-source voltage. xsh sits in its own

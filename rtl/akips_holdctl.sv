@@ -9,7 +9,8 @@ module akips_holdctl #(
   parameter int CHECK        = 3,    // discriminator must stay low this long after a reset
   parameter int QUIET        = 300,  // discriminator low before the recovery reset
   parameter int TIMEOUT      = 500,  // cycles of valid without ack
-  parameter int BOOST        = 2     // cycles of extra follower current after sel
+  parameter int BOOST        = 2,    // cycles of extra follower current after sel
+  parameter int STUCK        = 4096  // discriminator high this long is flagged
 ) (
   input  logic clk,
   input  logic rst_n,     // asynchronous, active low
@@ -23,7 +24,8 @@ module akips_holdctl #(
   output logic boost,     // follower slews the ADC input
   output logic valid,
   output logic busy,
-  output logic timeout    // last readout released without ack
+  output logic timeout,   // last readout released without ack
+  output logic stuck      // discriminator high far longer than any hit
 );
 
   typedef enum logic [3:0] {
@@ -59,6 +61,20 @@ module akips_holdctl #(
   assign disc_high = disc_sync[1];
   assign disc_rise = disc_sync[1] & ~disc_sync[2];
   assign ack_rise  = ack_sync[1] & ~ack_sync[2];
+
+  // STUCK DISCRIMINATOR
+  // A threshold below the hysteresis latches the discriminator high with the preamplifier at rest, and
+  // the channel then waits in recovery. The flag tells the system to raise the code or pulse rst_n; the
+  // channel re-arms by itself once the discriminator falls.
+  localparam int HIGH_BITS = $clog2(STUCK + 1);
+  logic [HIGH_BITS-1:0] high_count;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                 high_count <= '0;
+    else if (!disc_high)        high_count <= '0;
+    else if (high_count != STUCK) high_count <= high_count + 1'b1;
+
+  assign stuck = high_count == STUCK;
 
   // SEQUENCE
   state_t                 state, state_next;

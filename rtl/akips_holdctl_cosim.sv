@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 module akips_holdctl_cosim (
   input  logic [4:0] din,   // clk rst_n disc sel ack
-  output logic [7:0] dout   // trk pd_rst pd_off rd boost valid busy timeout
+  output logic [8:0] dout   // trk pd_rst pd_off rd boost valid busy timeout stuck
 );
 
   akips_holdctl controller (
@@ -11,14 +11,15 @@ module akips_holdctl_cosim (
     .disc    (din[2]),
     .sel     (din[1]),
     .ack     (din[0]),
-    .trk     (dout[7]),
-    .pd_rst  (dout[6]),
-    .pd_off  (dout[5]),
-    .rd      (dout[4]),
-    .boost   (dout[3]),
-    .valid   (dout[2]),
-    .busy    (dout[1]),
-    .timeout (dout[0])
+    .trk     (dout[8]),
+    .pd_rst  (dout[7]),
+    .pd_off  (dout[6]),
+    .rd      (dout[5]),
+    .boost   (dout[4]),
+    .valid   (dout[3]),
+    .busy    (dout[2]),
+    .timeout (dout[1]),
+    .stuck   (dout[0])
   );
 
 endmodule

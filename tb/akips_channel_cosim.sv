@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 module akips_channel_cosim (
   input  logic [2:0]  din,   // clk rst_n disc
-  output logic [12:0] dout   // trk pd_rst pd_off rd boost valid busy timeout sel ack sample precharge done
+  output logic [13:0] dout   // trk pd_rst pd_off rd boost valid busy timeout stuck sel ack sample precharge done
 );
 
   logic clk, rst_n, disc, sel, ack, sample, precharge, valid;
@@ -22,10 +22,10 @@ module akips_channel_cosim (
 
   akips_holdctl_cosim controller (
     .din  ({clk, rst_n, disc, sel, ack}),
-    .dout (dout[12:5])
+    .dout (dout[13:5])
   );
 
-  assign valid = dout[7];
+  assign valid = dout[8];
 
   akips_sequencer sequencer (
     .clk        (clk),
@@ -49,9 +49,9 @@ module akips_channel_cosim (
   initial if (!$value$plusargs("armings=%d", wanted)) wanted = 0;
 
   always_ff @(posedge clk) begin
-    busy_before <= dout[6];
+    busy_before <= dout[7];
     if (!rst_n) armings <= 0;
-    else if (busy_before && !dout[6]) armings <= armings + 1;
+    else if (busy_before && !dout[7]) armings <= armings + 1;
   end
 
   assign dout[0] = wanted > 0 && armings >= wanted;

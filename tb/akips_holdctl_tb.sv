@@ -7,12 +7,12 @@ module akips_holdctl_tb;
   logic disc = 1'b0;
   logic sel = 1'b0;
   logic ack = 1'b0;
-  logic trk, pd_rst, pd_off, rd, boost, valid, busy, timeout;
+  logic trk, pd_rst, pd_off, rd, boost, valid, busy, timeout, stuck;
   int   failures = 0;
 
   always #10 clk = ~clk;
 
-  akips_holdctl #(.QUIET(20), .REFRESH(64), .TIMEOUT(40)) dut (.*);
+  akips_holdctl #(.QUIET(20), .REFRESH(64), .TIMEOUT(40), .STUCK(100)) dut (.*);
 
   task automatic expect_that(input logic condition, input string what);
     if (!condition) begin
@@ -61,7 +61,7 @@ module akips_holdctl_tb;
   initial begin
     // POWER-UP
     cycles(3);
-    expect_that((^{trk, pd_rst, pd_off, rd, boost, valid, busy, timeout}) !== 1'bx, "no unknown output in reset");
+    expect_that((^{trk, pd_rst, pd_off, rd, boost, valid, busy, timeout, stuck}) !== 1'bx, "no unknown output in reset");
     expect_that(!trk && pd_rst && busy, "switch open and peak detector in reset during rst_n");
     #3 rst_n = 1'b1;
     cycles(1);
@@ -127,6 +127,24 @@ module akips_holdctl_tb;
     disc = 1'b0;
     cycles(2);
     expect_that(busy, "the channel recovers again before re-arming");
+    wait_armed(200);
+
+    // STUCK DISCRIMINATOR
+    // A latched discriminator is read out once, then flagged while the channel waits; it re-arms
+    // without rst_n once the discriminator falls.
+    #3 disc = 1'b1;
+    cycles(8);
+    expect_that(valid && !stuck, "a long hit is held and not yet flagged");
+    ack = 1'b1;
+    cycles(4);
+    ack = 1'b0;
+    cycles(60);
+    expect_that(busy && !stuck, "a hit shorter than the stuck limit is not flagged");
+    cycles(60);
+    expect_that(busy && stuck, "a discriminator high past the stuck limit is flagged");
+    disc = 1'b0;
+    cycles(3);
+    expect_that(!stuck, "the flag drops with the discriminator");
     wait_armed(200);
 
     // RESET DURING A HOLD

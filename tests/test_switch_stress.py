@@ -140,3 +140,31 @@ def test_command_line_prints_the_figure(tmp_path, netlist, capsys):
         args += ["--port", f"{port}={net}"]
     assert switch_stress.main(args) == 0
     assert "switch_vmax_v = 1.9000" in capsys.readouterr().out
+
+
+EXTRACTED = """* akips_bootsw extracted
+.subckt akips_bootsw vdd vss a b trk
+X0 a gate b a sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+X1 top gate vdd top sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+C0 gate vss 2.1f
+C1 top bot 0.35f
+.ends
+"""
+
+
+def test_extracted_capacitors_are_wiring(tmp_path):
+    path = tmp_path / "extracted.spice"
+    path.write_text(EXTRACTED)
+    ports, devices = switch_stress.read_devices(path)
+    assert [name for name, _ in devices] == ["X0", "X1"]
+    data = columns(tmp_path, [[0.0, 1.8, 0.55, 0.5, 2.1, 2.0, 0.6]])
+    vmax, device, pair, nodes, when = switch_stress.worst_pair(path, data, "x", PORTS)
+    assert vmax == pytest.approx(1.5, abs=1e-9)
+    assert (device, pair) == ("X0", "gs")
+
+
+def test_an_unknown_element_in_an_extracted_netlist_fails(tmp_path):
+    path = tmp_path / "extracted.spice"
+    path.write_text(EXTRACTED.replace("C1 top bot 0.35f", "R0 top bot 12"))
+    with pytest.raises(switch_stress.StressError, match="unexpected element"):
+        switch_stress.read_devices(path)
