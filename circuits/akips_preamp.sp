@@ -7,22 +7,22 @@ xcf inode out sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33 $ 60 fF, bottom plate on 
 
 * INPUT
 * The gate has a port of its own, tied to inode at the level above, so a testbench can open the loop there.
-xm1 nc gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=20 ad=0.73 as=0.73 pd=5.29 ps=5.29 $ 92 uA, gm/Id near 22, Cgg 0.06 pF
+xm1 nc gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=26 ad=0.73 as=0.73 pd=5.29 ps=5.29 $ 126 uA, gm/Id near 22, Cgg 0.08 pF, sets the rise time
 
 * CASCODE
-xm2 out vcas nc vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=16 ad=0.73 as=0.73 pd=5.29 ps=5.29 $ L for output resistance
+xm2 out vcas nc vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=20 ad=0.73 as=0.73 pd=5.29 ps=5.29 $ L for output resistance
 
 * LOAD
-xm3 out vpl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=2 nf=1 m=87 ad=0.18 as=0.18 pd=1.54 ps=1.54 $ Vdsat 0.21 V, gm 0.4 of the input
+xm3 out vpl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=2 nf=1 m=80 ad=0.18 as=0.18 pd=1.54 ps=1.54 $ 1.5 uA a finger, Vdsat 0.25 V
 
 * BIAS INPUTS
 xm10 ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA a unit
-xm11 ib_fb ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.1 uA
+xm11 ib_fb ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA
 
 * LOAD BIAS
-* The load gate is filtered by 1 MOhm and about 5 pF (30 kHz), because the 1:87 mirror would
+* The load gate is filtered by 1 MOhm and about 5 pF (30 kHz), because the 1:80 mirror would
 * otherwise multiply the noise of this branch and of the bias into the signal band.
-xm12 nt ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
+xm12 nt ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA
 xm13 nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm14 vpd nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm15 vpd vpd vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=2 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ one load finger
@@ -38,12 +38,13 @@ xm24 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40
 * FEEDBACK RESISTOR BIAS
 * A cascoded finger of the input device sets vbl a fixed step below the baseline, and a replica of
 * the feedback device on top of it sets vgf. The feedback device then carries Vgs of the replica at
-* Vds = 0, where its conductance is its saturation current over UT.
-xm18 vbl ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
-xm19 nr vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=0.73 as=0.73 pd=5.29 ps=5.29 $ one input finger
-xm26 vbl vcas nr vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ matches Vds of the input
-xm20 vgf ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.1 uA
-xm21 vgf vgf vbl vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 m=8 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets the 1 us decay at tt
+* Vds = 0, where its conductance is its saturation current over UT. The ib_fb mirror is 10 um2 a
+* device and the replica input four fingers, because their mismatch sets the decay time exponentially.
+xm18 vbl ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA
+xm19 nr vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=4 ad=0.73 as=0.73 pd=5.29 ps=5.29 $ four input fingers at 1 uA each
+xm26 vbl vcas nr vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=1 ad=0.93 as=0.93 pd=6.78 ps=6.78 $ matches Vds of the input
+xm20 vgf ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 0.15 uA
+xm21 vgf vgf vbl vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 m=8 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets the decay time
 
 * FEEDBACK RESISTOR
 * The channel is kept small because its drain-dependent charge adds to the feedback charge. At
