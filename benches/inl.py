@@ -237,6 +237,7 @@ def main():
     print(f"gate_max_v = {max(r['gate_max'] for r in results.values()):.4f}")
     print(f"follower_low_v = {results[CHARGES_FC[0]]['fol0']:.4f}")
     print(f"follower_high_v = {top['aout1']:.4f}")
+    print(f"follower_headroom_v = {vdd - top['aout1']:.4f}")
     print(f"# worst switch stress {worst[0]:.3f} V in {worst[1]} across {worst[2]} at {vdd} V")
 
 

@@ -41,7 +41,7 @@ cw_hold hold 0 10f
 
 .control
 set num_threads=1
-save v(trk) v(store) v(hold) v(xsw.gate) v(xsw.vddl) v(xsw.top) v(xsw.bot)
+save v(trk) v(store) v(hold) v(xsw.gate) v(xsw.vddl) v(xsw.top) v(xsw.bot) v(pd_rst)
 tran 0.1n $&tstop
 
 * GATE DRIVE

@@ -7,20 +7,20 @@ xcf inode out sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33 $ 60 fF, bottom plate on 
 
 * INPUT
 * The gate has a port of its own, tied to inode at the level above, so a testbench can open the loop there.
-xm1 nc gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=26 ad=0.73 as=0.73 pd=5.29 ps=5.29 $ 126 uA, gm/Id near 22, Cgg 0.08 pF, sets the rise time
+xm1 nc gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=22 ad=0.73 as=0.73 pd=5.29 ps=5.29 $ 106 uA, gm/Id near 22, Cgg 0.08 pF, sets the rise time
 
 * CASCODE
-xm2 out vcas nc vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=20 ad=0.73 as=0.73 pd=5.29 ps=5.29 $ L for output resistance
+xm2 out vcas nc vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=17 ad=0.73 as=0.73 pd=5.29 ps=5.29 $ L for output resistance
 
 * LOAD
-xm3 out vpl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=2 nf=1 m=80 ad=0.18 as=0.18 pd=1.54 ps=1.54 $ 1.5 uA a finger, Vdsat 0.25 V
+xm3 out vpl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=2 nf=1 m=68 ad=0.18 as=0.18 pd=1.54 ps=1.54 $ 1.5 uA a finger, Vdsat 0.25 V
 
 * BIAS INPUTS
 xm10 ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA a unit
 xm11 ib_fb ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA
 
 * LOAD BIAS
-* The load gate is filtered by 1 MOhm and about 5 pF (30 kHz), because the 1:80 mirror would
+* The load gate is filtered by 1 MOhm and about 5 pF (30 kHz), because the 1:68 mirror would
 * otherwise multiply the noise of this branch and of the bias into the signal band.
 xm12 nt ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA
 xm13 nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
