@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012 -Wall
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cosim sequences channel test signoff check clean
+.PHONY: all cosim sequences channel test layout layout-png signoff check clean
 
 all: cosim
 
@@ -28,13 +28,24 @@ sequences: $(COSIM)/akips_holdctl_tb.vvp
 channel: cosim
 	signoff sim signoff/akips.toml channel --corner tt
 
+# HOLD-PATH LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)
+	$(MAGIC) layout/akips_core.tcl > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py
+
 # MEASUREMENT TESTS
 test:
 	python3 -m pytest -q tests
 
 # SIGN-OFF
 # Every configuration runs whole, and the open items are printed whatever the verdict.
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; \
