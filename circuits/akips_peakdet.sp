@@ -3,7 +3,7 @@
 
 * BIAS
 xbp ib_pd ib_pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA reference, long for matching
-xbt tail ib_pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 uA tail, 60 uA of charger at the five-to-one ratio
+xbt tail ib_pd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 24 uA tail, 48 uA of charger at the two-to-one ratio
 xbn nref ib_pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA into the NMOS reference
 xbd nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS reference diode
 
@@ -32,8 +32,8 @@ xpmo gate m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 * carried eleven gates and its pole fell inside the loop at 0.1 to 1 uA of charger current,
 * which left 33 deg of phase margin. The high threshold and the longer channel keep its
 * leakage at fast_hot below the bleed.
-xcd gate gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror reference, small to keep the gate node fast; at l=0.15 it leaked 10 nA at fast_hot
-xcc store gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 nf=1 m=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ five copies of the reference, 60 uA at full OTA current
+xcd gate gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ mirror reference, small to keep the gate node fast; at l=0.15 it leaked 10 nA at fast_hot
+xcc store gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 nf=1 m=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two copies of the reference
 
 * CHARGER OFF
 xoi offb off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
@@ -48,7 +48,7 @@ xoff gate offb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xrs store rst rsx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xrsk rsx nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA, 1.5 pF full scale in under 40 ns
 xrf gate rst rfx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, long because its leakage is multiplied by five in the charger
-xrfk rfx nref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1.6 uA feed-forward
+xrfk rfx nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA feed-forward
 
 * BLEED
 * A constant draw of a few nA gives the loop a defined idle point, with the charger carrying it.
@@ -73,4 +73,5 @@ xbl16 bl15 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.1
 * STORAGE
 xcs1 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 xcs2 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
+xcs3 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 .ends

@@ -47,7 +47,7 @@ set input_half [dict replace $input_pair w [expr {[dict get $input_pair w] / 2.0
 
 set peakdet_devices [list \
     {xbp   pfet {w 2 l 2 nf 1}   {ib_pd ib_pd vdd vdd}} \
-    {xbt   pfet {w 24 l 2 nf 1}  {tail ib_pd vdd vdd}} \
+    {xbt   pfet {w 48 l 2 nf 1}  {tail ib_pd vdd vdd}} \
     {xbn   pfet {w 1 l 2 nf 1}   {nref ib_pd vdd vdd}} \
     {xpm   pfet {w 2 l 1 nf 1}   {m1 m1 vdd vdd}} \
     {xpmo  pfet {w 2 l 1 nf 1}   {gate m1 vdd vdd}} \
@@ -59,8 +59,8 @@ set peakdet_devices [list \
     [list xp2b pfet_lvt $input_half {d2 sense tail tail}] \
     [list xp1b pfet_lvt $input_half {d1 filt tail tail}] \
     [list xpd2 pfet_lvt $input_half {tail tail tail tail}] \
-    {xcd   pfet_hvt {w 0.42 l 0.35 nf 1} {gate gate vdd vdd}} \
-    {xcc   pfet_hvt {w 0.42 l 0.35 nf 1} {store gate vdd vdd} 5} \
+    {xcd   pfet_hvt {w 0.84 l 0.35 nf 1} {gate gate vdd vdd}} \
+    {xcc   pfet_hvt {w 0.84 l 0.35 nf 1} {store gate vdd vdd} 2} \
     {xbd   nfet {w 1 l 2 nf 1}   {nref nref vss vss}} \
     {xn1   nfet {w 2 l 1 nf 1}   {d1 d1 vss vss}} \
     {xn2   nfet {w 2 l 1 nf 1}   {d2 d2 vss vss}} \
@@ -70,7 +70,7 @@ set peakdet_devices [list \
     {xrs   nfet {w 1 l 0.15 nf 1} {store rst rsx vss}} \
     {xrsk  nfet {w 1 l 2 nf 1}   {rsx nref vss vss} 20} \
     {xrf   nfet {w 0.42 l 1 nf 1} {gate rst rfx vss}} \
-    {xrfk  nfet {w 3.2 l 2 nf 1} {rfx nref vss vss}} \
+    {xrfk  nfet {w 8 l 2 nf 1} {rfx nref vss vss}} \
 ]
 set bleed {w 0.42 l 10 nf 1}
 set previous store
@@ -83,7 +83,8 @@ lappend peakdet_devices \
     {xrf1  res  {w 0.35 l 8.75}  {in filt}} \
     {xcf   mim  {w 10 l 10}      {filt vss}} \
     {xcs1  mim  {w 11 l 11}      {store vss}} \
-    {xcs2  mim  {w 11 l 11}      {store vss}}
+    {xcs2  mim  {w 11 l 11}      {store vss}} \
+    {xcs3  mim  {w 11 l 11}      {store vss}}
 
 set ports(akips_holdcap) {top vss}
 set ports(akips_bootsw) {vdd vss a b trk}
