@@ -45,41 +45,41 @@ set bootsw_devices {
 set input_pair {w 10 l 0.5 nf 1}
 set input_half [dict replace $input_pair w [expr {[dict get $input_pair w] / 2.0}]]
 
+# Ordered so that the charger gate's devices sit together, since that node must stay fast.
 set peakdet_devices [list \
-    {xbp   pfet {w 2 l 2 nf 1}   {ib_pd ib_pd vdd vdd}} \
-    {xbt   pfet {w 48 l 2 nf 1}  {tail ib_pd vdd vdd}} \
-    {xbn   pfet {w 1 l 2 nf 1}   {nref ib_pd vdd vdd}} \
-    {xpm   pfet {w 2 l 1 nf 1}   {m1 m1 vdd vdd}} \
-    {xpmo  pfet {w 2 l 1 nf 1}   {gate m1 vdd vdd}} \
-    {xoi   pfet {w 0.84 l 0.15 nf 1} {offb off vdd vdd}} \
+    {xrsk  nfet {w 1 l 2 nf 1}   {rsx nref vss vss} 20} \
+    {xbd   nfet {w 1 l 2 nf 1}   {nref nref vss vss}} \
+    {xrfk  nfet {w 8 l 2 nf 1}   {rfx nref vss vss}} \
+]
+set bleed {w 0.42 l 10 nf 1}
+for {set i 16} {$i >= 1} {incr i -1} {
+    set upper [expr {$i > 1 ? "bl[expr {$i - 1}]" : "store"}]
+    set lower [expr {$i < 16 ? "bl$i" : "vss"}]
+    lappend peakdet_devices [list xbl$i nfet $bleed [list $upper nref $lower vss]]
+}
+lappend peakdet_devices \
+    {xrs   nfet {w 1 l 0.15 nf 1} {store rst rsx vss}} \
+    {xrf   nfet {w 0.42 l 1 nf 1} {gate rst rfx vss}} \
+    {xn2o  nfet {w 2 l 1 nf 1}   {gate d2 vss vss}} \
+    {xn2   nfet {w 2 l 1 nf 1}   {d2 d2 vss vss}} \
+    {xn1   nfet {w 2 l 1 nf 1}   {d1 d1 vss vss}} \
+    {xn1o  nfet {w 2 l 1 nf 1}   {m1 d1 vss vss}} \
+    {xoin  nfet {w 0.42 l 0.15 nf 1} {offb off vss vss}} \
+    {xcd   pfet_hvt {w 0.84 l 0.35 nf 1} {gate gate vdd vdd}} \
+    {xcc   pfet_hvt {w 0.84 l 0.35 nf 1} {store gate vdd vdd} 2} \
     {xoff  pfet {w 1 l 0.15 nf 1} {gate offb vdd vdd}} \
+    {xpmo  pfet {w 2 l 1 nf 1}   {gate m1 vdd vdd}} \
+    {xpm   pfet {w 2 l 1 nf 1}   {m1 m1 vdd vdd}} \
+    {xoi   pfet {w 0.84 l 0.15 nf 1} {offb off vdd vdd}} \
+    {xbp   pfet {w 2 l 2 nf 1}   {ib_pd ib_pd vdd vdd}} \
+    {xbn   pfet {w 1 l 2 nf 1}   {nref ib_pd vdd vdd}} \
+    {xbt   pfet {w 48 l 2 nf 1}  {tail ib_pd vdd vdd}} \
     [list xpd1 pfet_lvt $input_half {tail tail tail tail}] \
     [list xp1a pfet_lvt $input_half {d1 filt tail tail}] \
     [list xp2a pfet_lvt $input_half {d2 sense tail tail}] \
     [list xp2b pfet_lvt $input_half {d2 sense tail tail}] \
     [list xp1b pfet_lvt $input_half {d1 filt tail tail}] \
     [list xpd2 pfet_lvt $input_half {tail tail tail tail}] \
-    {xcd   pfet_hvt {w 0.84 l 0.35 nf 1} {gate gate vdd vdd}} \
-    {xcc   pfet_hvt {w 0.84 l 0.35 nf 1} {store gate vdd vdd} 2} \
-    {xbd   nfet {w 1 l 2 nf 1}   {nref nref vss vss}} \
-    {xn1   nfet {w 2 l 1 nf 1}   {d1 d1 vss vss}} \
-    {xn2   nfet {w 2 l 1 nf 1}   {d2 d2 vss vss}} \
-    {xn1o  nfet {w 2 l 1 nf 1}   {m1 d1 vss vss}} \
-    {xn2o  nfet {w 2 l 1 nf 1}   {gate d2 vss vss}} \
-    {xoin  nfet {w 0.42 l 0.15 nf 1} {offb off vss vss}} \
-    {xrs   nfet {w 1 l 0.15 nf 1} {store rst rsx vss}} \
-    {xrsk  nfet {w 1 l 2 nf 1}   {rsx nref vss vss} 20} \
-    {xrf   nfet {w 0.42 l 1 nf 1} {gate rst rfx vss}} \
-    {xrfk  nfet {w 8 l 2 nf 1} {rfx nref vss vss}} \
-]
-set bleed {w 0.42 l 10 nf 1}
-set previous store
-for {set i 1} {$i <= 16} {incr i} {
-    set next [expr {$i < 16 ? "bl$i" : "vss"}]
-    lappend peakdet_devices [list xbl$i nfet $bleed [list $previous nref $next vss]]
-    set previous $next
-}
-lappend peakdet_devices \
     {xrf1  res  {w 0.35 l 8.75}  {in filt}} \
     {xcf   mim  {w 10 l 10}      {filt vss}} \
     {xcs1  mim  {w 11 l 11}      {store vss}} \
@@ -253,7 +253,7 @@ proc via1_at {x y} {
 
 proc via2_at {x y} {
     paint_at metal2 $x $y [i 0.3] [i 0.5]
-    paint_at metal3 $x $y [i 0.46] [i 0.46]
+    paint_at metal3 $x $y [i 0.46] [i 0.4]
     paint_at via2 $x $y [i 0.28] [i 0.28]
 }
 
@@ -303,7 +303,7 @@ proc well_class {entry} {
 proc gap_between {left right} {
     if {$left eq "dnw" || $right eq "dnw"} { return [i 5.0] }
     if {$left eq $right && [string match pfet* $left]} { return [i -0.04] }
-    if {$left eq "nfet" && $right eq "nfet"} { return [i 0.3] }
+    if {$left eq "nfet" && $right eq "nfet"} { return [i 0.8] }
     return [i 1.4]
 }
 
@@ -358,8 +358,15 @@ proc draw_dnw {entries well_net x pins_name} {
     return [list [expr {$right + [i 0.4] - $x}] [expr {$ceiling + [i 0.4]}]]
 }
 
+proc add_gap {x gap} {
+    global slots
+    if {$gap >= [i 0.8]} { lappend slots [expr {$x + $gap / 2}] }
+    return [expr {$x + $gap}]
+}
+
 proc draw_row {cell devices} {
-    global editing
+    global editing slots
+    set slots {}
     set editing $cell
     cellname create $cell
     load $cell
@@ -369,7 +376,7 @@ proc draw_row {cell devices} {
     set previous ""
     foreach entry $devices {
         if {[lindex $entry 0] eq "dnw"} {
-            if {$previous ne ""} { set x [expr {$x + [gap_between $previous dnw]}] }
+            if {$previous ne ""} { set x [add_gap $x [gap_between $previous dnw]] }
             lassign [draw_dnw [lindex $entry 1] [lindex $entry 2] $x pins] width height
             set x [expr {$x + $width}]
             set top [expr {max($top, $height)}]
@@ -381,7 +388,7 @@ proc draw_row {cell devices} {
         for {set copy 1} {$copy <= $copies} {incr copy} {
             set name [expr {$copies > 1 ? "${inst}_$copy" : $inst}]
             set class [well_class $entry]
-            if {$previous ne ""} { set x [expr {$x + [gap_between $previous $class]}] }
+            if {$previous ne ""} { set x [add_gap $x [gap_between $previous $class]] }
             lassign [place $name $kind $params $x 0] width height terminals
             foreach t $terminals {
                 lassign $t index side tx ty style
@@ -396,9 +403,10 @@ proc draw_row {cell devices} {
 }
 
 # Left-edge track assignment in each channel, then stubs, tracks and the columns that join
-# a net's two channels at the right end of the row.
+# a net's two channels. A column takes the free gap between devices nearest to its net's
+# terminals, or else a place past the right end of the row.
 proc route {cell pins row_right row_top} {
-    global ports
+    global ports slots
     set pitch [i 1.0]
     set sides [dict create]
     set columns [dict create]
@@ -411,8 +419,19 @@ proc route {cell pins row_right row_top} {
     foreach net [lsort [dict keys $sides]] {
         set used [lsort -unique [dict get $sides $net]]
         if {[llength $used] == 2} {
-            dict set columns $net $column
-            set column [expr {$column + [i 0.8]}]
+            set xs [lsort -integer [lmap p $pins {expr {[lindex $p 0] eq $net ? [lindex $p 2] : [continue]}}]]
+            set middle [lindex $xs [expr {[llength $xs] / 2}]]
+            set best -1
+            for {set k 0} {$k < [llength $slots]} {incr k} {
+                if {$best < 0 || abs([lindex $slots $k] - $middle) < abs([lindex $slots $best] - $middle)} { set best $k }
+            }
+            if {$best >= 0 && abs([lindex $slots $best] - $middle) < [i 40]} {
+                dict set columns $net [lindex $slots $best]
+                set slots [lreplace $slots $best $best]
+            } else {
+                dict set columns $net $column
+                set column [expr {$column + [i 0.8]}]
+            }
         }
     }
 
@@ -435,6 +454,7 @@ proc route {cell pins row_right row_top} {
                 if {[lindex $ends $k] + [i 1.0] <= $x1} { set track $k; break }
             }
             if {$track < 0} { set track [llength $ends]; lappend ends 0 }
+            set x2 [expr {max($x2, $x1 + [i 0.4])}]
             lset ends $track $x2
             if {$side eq "top"} {
                 set y [expr {$row_top + [i 2.5] + $track * $pitch}]
@@ -442,7 +462,6 @@ proc route {cell pins row_right row_top} {
                 set y [expr {-[i 2.5] - $track * $pitch}]
             }
             dict set track_y $side $net $y
-            set x2 [expr {max($x2, $x1 + [i 0.4])}]
             paint_box metal3 [expr {$x1 - [i 0.25]}] [expr {$y - [i 0.2]}] [expr {$x2 + [i 0.25]}] [expr {$y + [i 0.2]}]
         }
     }
@@ -522,7 +541,20 @@ proc draw_holdcap {} {
     box [expr {$x1 + $plate_x}]i ${y1}i [expr {$x1 + $plate_x}]i ${y1}i
     label top c metal5
     port make 1
-    box [i 1.0]i [i 1.0]i [i 1.0]i [i 1.0]i
+    # Substrate tap beside the sheet, clear of the MIMs
+    set tx [i -1.0]
+    set ty [i 1.0]
+    paint_at psd $tx $ty [i 0.5] [i 0.5]
+    paint_at psc $tx $ty [i 0.17] [i 0.17]
+    paint_at li $tx $ty [i 0.33] [i 0.33]
+    paint_at mcon $tx $ty [i 0.17] [i 0.17]
+    paint_at metal1 $tx $ty [i 0.4] [i 0.4]
+    paint_at via1 $tx $ty [i 0.26] [i 0.26]
+    paint_at metal2 $tx $ty [i 0.5] [i 0.5]
+    paint_at via2 $tx $ty [i 0.28] [i 0.28]
+    paint_box metal3 [expr {$tx - [i 0.3]}] [expr {$ty - [i 0.3]}] [i 0.1] [expr {$ty + [i 0.3]}]
+
+    box [i 2.0]i [i 2.0]i [i 2.0]i [i 2.0]i
     label vss c metal3
     port make 2
 }
