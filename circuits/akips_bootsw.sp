@@ -4,9 +4,15 @@
 * INNER SUPPLY
 * The control logic and the top plate's precharge run from vddl, a diode drop below vdd, with the
 * logic's n-wells on vddl. An edge kick on a logic node or on the boosted plate then stays within
-* the supply, and the bootstrap capacitor is charged to less than the supply.
-xdl vddl vddl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, carries the logic's and the top plate's charge
+* the supply, and the bootstrap capacitor is charged to less than the supply. A standing load keeps
+* the diode conducting, so vddl has one level whatever the history of refreshes: an unloaded diode
+* gave back each precharge's charge only by its subthreshold current and sank over many refreshes.
+xdl vddl vddl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, low Vt so vddl stays near 1.15 V at ss, 1.62 V and 0 C
 xcrp vddl vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, holds vddl through an edge
+xld1 vddl vddl ld1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ load, 0.4 to 2 uA over the corners
+xld2 ld1 vddl ld2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four of L = 10 in series
+xld3 ld2 vddl ld3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xld4 ld3 vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INPUT FILTER
 * The kit buffer's own edge overshoots trk past either rail, so only resistors touch trk, each
@@ -16,7 +22,7 @@ xcrp vddl vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, holds vddl through 
 xrin1 trk trkm trkm sky130_fd_pr__res_high_po w=0.35 l=8.75 $ about 10 kOhm, split so each half sees part of the edge
 xrin2 trkm trki trki sky130_fd_pr__res_high_po w=0.35 l=8.75 $ about 10 kOhm
 xcin trki vddl sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, 0.4 ns with the resistors
-xcl trki vddl trkc trkc sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clamp, pulls trkc down against the keeper
+xcl trki vddl trkc trkc sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clamp, pulls trkc down against the keeper; low Vt so trkc reaches the inverter's threshold at a low vddl
 xkp trkc trkb vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, weak so that the clamp wins
 
 * CONTROL
@@ -59,5 +65,5 @@ xcgx gx vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 10 fF, keeps trkb's edge from l
 * SWITCH
 * The body follows a, so the gate-source and body-source voltages stay constant over the range.
 xsw a gate b a sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 300 Ohm against 1 pF
-xdm b trkb b a sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy on the hold side
+xdm b trkb b a sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full-size dummy on the hold side, its charge cancels the switch's within 0.6 mV at the corners
 .ends

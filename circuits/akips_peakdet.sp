@@ -10,7 +10,7 @@ xbd nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.
 * INPUT FILTER
 * A 2 ns low-pass takes the steepest part off a full-scale edge, so the OTA stays nearer its
 * linear range and the capture error scales with the amplitude.
-xrf1 in filt vss sky130_fd_pr__res_high_po w=0.35 l=8.75 $ about 10 kOhm
+xrf1 in filt vss sky130_fd_pr__res_high_po w=0.35 l=26.25 $ about 30 kOhm
 xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 * INPUT PAIR

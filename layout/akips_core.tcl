@@ -8,7 +8,7 @@ addpath $out/devices
 set holdcap_unit {w 11 l 11}
 
 set bootsw_devices {
-    {xdl   pfet {w 4 l 0.15 nf 1}    {vddl vddl vdd vdd}}
+    {xdl   pfet_lvt {w 4 l 0.35 nf 1} {vddl vddl vdd vdd}}
     {xkp   pfet {w 0.42 l 1 nf 1}    {trkc trkb vddl vddl}}
     {xip   pfet {w 0.84 l 0.15 nf 1} {trkb trkc vddl vddl}}
     {xdp   pfet {w 0.42 l 0.5 nf 1}  {trkd trkb vddl vddl}}
@@ -23,14 +23,18 @@ set bootsw_devices {
     {xtn   nfet {w 0.84 l 0.15 nf 1} {trkbb trkb vss vss}}
     {xm1   nfet {w 4 l 0.15 nf 1}    {bot bdis vss vss}}
     {xm8   nfet {w 1 l 0.15 nf 1}    {gx trkb vss vss}}
+    {xld1  nfet {w 0.42 l 10 nf 1}   {vddl vddl ld1 vss}}
+    {xld2  nfet {w 0.42 l 10 nf 1}   {ld1 vddl ld2 vss}}
+    {xld3  nfet {w 0.42 l 10 nf 1}   {ld2 vddl ld3 vss}}
+    {xld4  nfet {w 0.42 l 10 nf 1}   {ld3 vddl vss vss}}
     {dnw {
-        {xcl   nfet {w 0.84 l 0.15 nf 1} {trki vddl trkc trkc}}
+        {xcl   nfet_lvt {w 0.84 l 0.15 nf 1} {trki vddl trkc trkc}}
         {xm6p  nfet {w 0.84 l 0.15 nf 1} {z vddl zx zx}}
         {xm6   nfet {w 0.84 l 0.15 nf 1} {zx trkbb bot bot}}
         {xm5   nfet {w 1 l 0.15 nf 1}    {bot gate a bot}}
         {xm7p  nfet {w 1 l 0.15 nf 1}    {gate vddl gx gx}}
         {xsw   nfet {w 2 l 0.15 nf 1}    {a gate b a}}
-        {xdm   nfet {w 1 l 0.15 nf 1}    {b trkb b a}}
+        {xdm   nfet {w 2 l 0.15 nf 1}    {b trkb b a}}
     } vdd}
     {xrin1 res  {w 0.35 l 8.75}      {trk trkm}}
     {xrin2 res  {w 0.35 l 8.75}      {trkm trki}}
@@ -80,7 +84,7 @@ lappend peakdet_devices \
     [list xp2b pfet_lvt $input_half {d2 sense tail tail}] \
     [list xp1b pfet_lvt $input_half {d1 filt tail tail}] \
     [list xpd2 pfet_lvt $input_half {tail tail tail tail}] \
-    {xrf1  res  {w 0.35 l 8.75}  {in filt}} \
+    {xrf1  res  {w 0.35 l 26.25} {in filt}} \
     {xcf   mim  {w 10 l 10}      {filt vss}} \
     {xcs1  mim  {w 11 l 11}      {store vss}} \
     {xcs2  mim  {w 11 l 11}      {store vss}} \
@@ -107,6 +111,7 @@ proc paint_at {layer xc yc width height} {
 
 # DEVICE GENERATION
 set kit_name(nfet) sky130_fd_pr__nfet_01v8
+set kit_name(nfet_lvt) sky130_fd_pr__nfet_01v8_lvt
 set kit_name(pfet) sky130_fd_pr__pfet_01v8
 set kit_name(pfet_lvt) sky130_fd_pr__pfet_01v8_lvt
 set kit_name(pfet_hvt) sky130_fd_pr__pfet_01v8_hvt
@@ -115,7 +120,7 @@ set kit_name(res) sky130_fd_pr__res_high_po_0p35
 
 proc generator_options {kind} {
     switch -glob $kind {
-        nfet - pfet* { return {guard 1 topc 1 botc 0 viagl 1 full_metal 1} }
+        nfet* - pfet* { return {guard 1 topc 1 botc 0 viagl 1 full_metal 1} }
         res { return {guard 0 full_metal 1} }
         default { return {} }
     }
@@ -192,7 +197,7 @@ proc device_cell {kind params} {
     # Terminals: {index side x y style}, index into the entry's nets.
     set pins {}
     switch -glob $kind {
-        nfet - pfet* {
+        nfet* - pfet* {
             set parts [lsort -command {apply {{a b} {expr {[center_x $a] < [center_x $b] ? -1 : 1}}}} [groups $rects(metal1)]]
             set guard [lindex $parts 0]
             set rest [lrange $parts 1 end]
