@@ -43,7 +43,7 @@ xtp trkbb trkb vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=
 xtn trkbb trkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
 
 * BOOTSTRAP
-xcb top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, ten times the gate node
+xcb top bot sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, five times the drawn gate and top-plate wiring with the switch gate
 xm1 bot bdis vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bottom plate to vss while open, holds it as the gate charges
 xm2 top gate vddl top sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ top plate to vddl while open, recharged within 5 ns
 xm3 gate z top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ top plate onto the gate while tracking, weak so that bot does not dip as the gate charges
@@ -58,8 +58,8 @@ xm5 bot gate a bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * so no terminal pair sees the boosted level against vss.
 xm6p z vddl zx zx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ protection
 xm6 zx trkbb bot bot sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ turns xm3 on, wins over xm9 at the closing edge
-xm7p gate vddl gx gx sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ protection
-xm8 gx trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the switch
+xm7p gate vddl gx gx sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ protection, wide so the gate falls before the top plate can follow it
+xm8 gx trkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the switch
 xcgx gx vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 10 fF, keeps trkb's edge from lifting gx above vdd
 
 * SWITCH

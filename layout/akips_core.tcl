@@ -22,7 +22,7 @@ set bootsw_devices {
     {xbn   nfet {w 0.42 l 0.15 nf 1} {bdis trkd vss vss}}
     {xtn   nfet {w 0.84 l 0.15 nf 1} {trkbb trkb vss vss}}
     {xm1   nfet {w 4 l 0.15 nf 1}    {bot bdis vss vss}}
-    {xm8   nfet {w 1 l 0.15 nf 1}    {gx trkb vss vss}}
+    {xm8   nfet {w 2 l 0.15 nf 1}    {gx trkb vss vss}}
     {xld1  nfet {w 0.42 l 10 nf 1}   {vddl vddl ld1 vss}}
     {xld2  nfet {w 0.42 l 10 nf 1}   {ld1 vddl ld2 vss}}
     {xld3  nfet {w 0.42 l 10 nf 1}   {ld2 vddl ld3 vss}}
@@ -32,7 +32,7 @@ set bootsw_devices {
         {xm6p  nfet {w 0.84 l 0.15 nf 1} {z vddl zx zx}}
         {xm6   nfet {w 0.84 l 0.15 nf 1} {zx trkbb bot bot}}
         {xm5   nfet {w 1 l 0.15 nf 1}    {bot gate a bot}}
-        {xm7p  nfet {w 1 l 0.15 nf 1}    {gate vddl gx gx}}
+        {xm7p  nfet {w 2 l 0.15 nf 1}    {gate vddl gx gx}}
         {xsw   nfet {w 2 l 0.15 nf 1}    {a gate b a}}
         {xdm   nfet {w 2 l 0.15 nf 1}    {b trkb b a}}
     } vdd}
@@ -41,7 +41,7 @@ set bootsw_devices {
     {xcrp  mim  {w 14 l 14}          {vddl vdd}}
     {xcin  mim  {w 3.2 l 3.2}        {trki vddl}}
     {xcdl  mim  {w 4.5 l 4.5}        {trkd vss}}
-    {xcb   mim  {w 10 l 10}          {top bot}}
+    {xcb   mim  {w 16 l 16}          {top bot}}
     {xcgx  mim  {w 2 l 2}            {gx vss}}
 }
 
