@@ -10,10 +10,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * CHANNEL
-* Static controls as in the preamp bench: the switch tracks and the peak detector follows.
+* Static controls as in the preamp bench: the switch is open and the peak detector follows.
 .include $ROOT/circuits/akips_channel.sp
 vhigh high vss {vdd}
-xch vdd vss in high vss vss vss vss vss high high vss vss vss vss hit aout akips_channel
+xch vdd vss in high vss vss vss vss vss high vss vss vss vss vss hit aout akips_channel
 
 .control
 set num_threads=1

@@ -11,11 +11,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * CHANNEL
-* The preamplifier drives its real loads. The controls are static: the switch tracks and the peak
-* detector follows, which gives it a defined operating point.
+* The preamplifier drives its real loads. The controls are static: the peak detector follows, and the
+* switch is open with its bootstrap capacitor charged, because a switch held closed from the start has
+* a floating bootstrap charge that leaves the operating point undefined.
 .include $ROOT/circuits/akips_channel.sp
 vhigh high vss {vdd}
-xch vdd vss in high vss vss vss vss vss high high vss vss vss vss hit aout akips_channel
+xch vdd vss in high vss vss vss vss vss high vss vss vss vss vss hit aout akips_channel
 
 * KLU gives wrong .noise results, so the default solver is pinned.
 .option sparse

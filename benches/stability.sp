@@ -43,6 +43,9 @@ vpprobe sense store dc 0 ac 0
 ipprobe vss sense dc 0 ac 0
 iload store vss {iload}
 xsw vdd vss store hold trk akips_bootsw
+* The switch is held closed, so its bootstrap charge is not set by any DC path. The guess puts the
+* gate a precharged capacitor above the storage, where the controller leaves it.
+.nodeset v(xsw.gate)=1.9 v(xsw.top)=1.9 v(xsw.bot)=0.6 v(store)=0.6 v(hold)=0.6
 xhold hold vss akips_holdcap
 cw_store store vss 10f
 cw_hold hold vss 10f

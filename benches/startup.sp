@@ -51,10 +51,10 @@ let settle = 1e6*(settled - ramp)
 echo "settle_us = $&settle"
 
 * SWITCH NODES
-* Every net of akips_bootsw, inner ones by name; the stress script stops if one is missing.
+* Every vector, so that the stress script finds each net of the switch by the name that the simulated
+* netlist gives it, schematic or extracted; it stops if one is missing.
 set wr_vecnames
 set wr_singlescale
-wrdata switch.txt v(vdd) v(xch.store) v(xch.hold) v(xch.trk)
-+ v(xch.xsw.bdis) v(xch.xsw.bot) v(xch.xsw.gate) v(xch.xsw.gx) v(xch.xsw.top) v(xch.xsw.trkb) v(xch.xsw.trkbb) v(xch.xsw.trkc) v(xch.xsw.trkd) v(xch.xsw.trki) v(xch.xsw.trkm) v(xch.xsw.vddl) v(xch.xsw.z) v(xch.xsw.zx)
+wrdata switch.txt all
 .endc
 .end

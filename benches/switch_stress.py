@@ -92,13 +92,17 @@ def read_waveforms(path):
     if len(rows) < 2:
         raise StressError(f"{path}: no data")
 
+    # wrdata of all vectors repeats the time scale before each group of vectors, and only the scale
+    # may repeat, with the same values.
     names = [normal_name(name) for name in rows[0]]
-    if len(set(names)) != len(names):
+    repeated = {name for name in names if names.count(name) > 1}
+    if repeated - {"time"}:
         raise StressError(f"{path}: repeated column names")
     columns = {name: [] for name in names}
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(names):
             raise StressError(f"{path}: line {number} has {len(row)} fields, expected {len(names)}")
+        seen = set()
         for name, field in zip(names, row):
             try:
                 value = float(field)
@@ -106,6 +110,11 @@ def read_waveforms(path):
                 raise StressError(f"{path}: line {number}: {field!r} is not a number") from error
             if not math.isfinite(value):
                 raise StressError(f"{path}: line {number}: {field!r} is not finite")
+            if name in seen:
+                if value != columns[name][-1]:
+                    raise StressError(f"{path}: line {number}: the repeated time column differs")
+                continue
+            seen.add(name)
             columns[name].append(value)
     return columns
 
@@ -168,13 +177,18 @@ def main(argv=None):
             parser.error(f"bad --port {item}")
         port_nets[port] = net
 
+    netlist = args.netlist
+    if not os.path.isabs(netlist) and "SIGNOFF_DIR" in os.environ:
+        inside = os.path.join(os.environ["SIGNOFF_DIR"], netlist)
+        netlist = inside if os.path.exists(inside) else netlist
+
     worst = None
     for path in args.waveforms:
         if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
             path = os.path.join(os.environ["SIGNOFF_DIR"], path)
         try:
             columns = read_waveforms(path)
-            found = worst_pair(args.netlist, columns, args.instance, port_nets)
+            found = worst_pair(netlist, columns, args.instance, port_nets)
         except StressError as error:
             print(f"switch_stress: {error}", file=sys.stderr)
             return 1

@@ -168,3 +168,22 @@ def test_an_unknown_element_in_an_extracted_netlist_fails(tmp_path):
     path.write_text(EXTRACTED.replace("C1 top bot 0.35f", "R0 top bot 12"))
     with pytest.raises(switch_stress.StressError, match="unexpected element"):
         switch_stress.read_devices(path)
+
+
+def test_a_repeated_time_scale_is_read_once(tmp_path):
+    path = tmp_path / "all.txt"
+    path.write_text(" time v(a) time v(x.gate)\n 0 0.5 0 2.0\n 1e-9 0.6 1e-9 2.1\n")
+    data = switch_stress.read_waveforms(path)
+    assert data["time"] == [0.0, 1e-9]
+    assert data["a"] == [0.5, 0.6] and data["x.gate"] == [2.0, 2.1]
+
+
+@pytest.mark.parametrize("text", [
+    " time v(a) time v(a)\n 0 0.5 0 0.6\n",
+    " time v(a) time v(b)\n 0 0.5 1e-9 0.6\n",
+])
+def test_other_repeats_and_differing_scales_raise(tmp_path, text):
+    path = tmp_path / "all.txt"
+    path.write_text(text)
+    with pytest.raises(switch_stress.StressError):
+        switch_stress.read_waveforms(path)
