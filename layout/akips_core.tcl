@@ -7,53 +7,60 @@ addpath $out/devices
 # Nets are drain gate source body for a MOS, top and bottom plate for a MIM, the two ends for a resistor.
 set holdcap_unit {w 11 l 11}
 
+# The control logic sits at the left end of the row and the bootstrap at the right, so that
+# the control nets' tracks end where the boosted nodes' tracks begin. The switch and its dummy
+# come first in the deep n-well, so that a and b run beside no node that moves at the opening.
 set bootsw_devices {
+    {xcrp  mim  {w 14 l 14}          {vddl vdd}}
     {xdl   pfet_lvt {w 4 l 0.35 nf 1} {vddl vddl vdd vdd}}
-    {xkp   pfet {w 0.42 l 1 nf 1}    {trkc trkb vddl vddl}}
-    {xip   pfet {w 0.84 l 0.15 nf 1} {trkb trkc vddl vddl}}
-    {xdp   pfet {w 0.42 l 0.5 nf 1}  {trkd trkb vddl vddl}}
-    {xbp   pfet {w 0.42 l 0.15 nf 1} {bdis trkd vddl vddl}}
-    {xtp   pfet {w 1.68 l 0.15 nf 1} {trkbb trkb vddl vddl}}
-    {xm2   pfet {w 1 l 0.15 nf 1}    {top gate vddl top}}
-    {xm3   pfet {w 0.5 l 0.15 nf 1}  {gate z top top}}
-    {xm9   pfet {w 0.42 l 0.15 nf 1} {z gate top top}}
-    {xin   nfet {w 0.42 l 0.15 nf 1} {trkb trkc vss vss}}
-    {xdn   nfet {w 0.42 l 0.5 nf 1}  {trkd trkb vss vss}}
-    {xbn   nfet {w 0.42 l 0.15 nf 1} {bdis trkd vss vss}}
-    {xtn   nfet {w 0.84 l 0.15 nf 1} {trkbb trkb vss vss}}
-    {xm1   nfet {w 4 l 0.15 nf 1}    {bot bdis vss vss}}
-    {xm8   nfet {w 2 l 0.15 nf 1}    {gx trkb vss vss}}
     {xld1  nfet {w 0.42 l 10 nf 1}   {vddl vddl ld1 vss}}
     {xld2  nfet {w 0.42 l 10 nf 1}   {ld1 vddl ld2 vss}}
     {xld3  nfet {w 0.42 l 10 nf 1}   {ld2 vddl ld3 vss}}
     {xld4  nfet {w 0.42 l 10 nf 1}   {ld3 vddl vss vss}}
-    {dnw {
-        {xcl   nfet_lvt {w 0.84 l 0.15 nf 1} {trki vddl trkc trkc}}
-        {xm6p  nfet {w 0.84 l 0.15 nf 1} {z vddl zx zx}}
-        {xm6   nfet {w 0.84 l 0.15 nf 1} {zx trkbb bot bot}}
-        {xm5   nfet {w 1 l 0.15 nf 1}    {bot gate a bot}}
-        {xm7p  nfet {w 2 l 0.15 nf 1}    {gate vddl gx gx}}
-        {xsw   nfet {w 2 l 0.15 nf 1}    {a gate b a}}
-        {xdm   nfet {w 2 l 0.15 nf 1}    {b trkb b a}}
-    } vdd}
     {xrin1 res  {w 0.35 l 8.75}      {trk trkm}}
     {xrin2 res  {w 0.35 l 8.75}      {trkm trki}}
-    {xcrp  mim  {w 14 l 14}          {vddl vdd}}
     {xcin  mim  {w 3.2 l 3.2}        {trki vddl}}
+    {dnw {
+        {xcl   nfet_lvt {w 0.84 l 0.15 nf 1} {trki vddl trkc trkc}}
+    } vdd}
+    {xkp   pfet {w 0.42 l 1 nf 1}    {trkc trkb vddl vddl}}
+    {xip   pfet {w 0.84 l 0.15 nf 1} {trkb trkc vddl vddl}}
+    {xtp   pfet {w 1.68 l 0.15 nf 1} {trkbb trkb vddl vddl}}
+    {xdp   pfet {w 0.42 l 0.5 nf 1}  {trkd trkb vddl vddl}}
+    {xbp   pfet {w 0.42 l 0.15 nf 1} {bdis trkd vddl vddl}}
     {xcdl  mim  {w 4.5 l 4.5}        {trkd vss}}
-    {xcb   mim  {w 16 l 16}          {top bot}}
+    {xbn   nfet {w 0.42 l 0.15 nf 1} {bdis trkd vss vss}}
+    {xdn   nfet {w 0.42 l 0.5 nf 1}  {trkd trkb vss vss}}
+    {xin   nfet {w 0.42 l 0.15 nf 1} {trkb trkc vss vss}}
+    {xtn   nfet {w 0.84 l 0.15 nf 1} {trkbb trkb vss vss}}
+    {dnw {
+        {xdm   nfet {w 2 l 0.15 nf 1}    {b trkb b a}}
+        {xsw   nfet {w 2 l 0.15 nf 1}    {a gate b a}}
+        {xm5   nfet {w 1 l 0.15 nf 1}    {bot gate a bot}}
+        {xm6   nfet {w 0.84 l 0.15 nf 1} {zx trkbb bot bot}}
+        {xm6p  nfet {w 0.84 l 0.15 nf 1} {z vddl zx zx}}
+        {xm7p  nfet {w 2 l 0.15 nf 1}    {gate vddl gx gx}}
+    } vdd}
+    {xm8   nfet {w 2 l 0.15 nf 1}    {gx trkb vss vss}}
+    {xm1   nfet {w 4 l 0.15 nf 1}    {bot bdis vss vss}}
     {xcgx  mim  {w 2 l 2}            {gx vss}}
+    {xm2   pfet {w 1 l 0.15 nf 1}    {top gate vddl top}}
+    {xm3   pfet {w 0.5 l 0.15 nf 1}  {gate z top top}}
+    {xm9   pfet {w 0.42 l 0.15 nf 1} {z gate top top}}
+    {xcb   mim  {w 16 l 16}          {top bot}}
 }
 
 # The input pair is split in halves, drawn as dummy, A, B, B, A, dummy, which the match merges again.
 set input_pair {w 10 l 0.5 nf 1}
 set input_half [dict replace $input_pair w [expr {[dict get $input_pair w] / 2.0}]]
 
-# Ordered so that the charger gate's devices sit together, since that node must stay fast.
+# The tail source is drawn as four parallel quarters, so the row is no taller than the storage
+# capacitors and the stubs stay short. The match merges them again.
+# Ordered so that store runs from the bleed over its capacitors to the reset switch and the
+# charger, and the charger gate's devices sit together, since that node must stay fast.
 set peakdet_devices [list \
     {xrsk  nfet {w 1 l 2 nf 1}   {rsx nref vss vss} 20} \
     {xbd   nfet {w 1 l 2 nf 1}   {nref nref vss vss}} \
-    {xrfk  nfet {w 8 l 2 nf 1}   {rfx nref vss vss}} \
 ]
 set bleed {w 0.42 l 10 nf 1}
 for {set i 16} {$i >= 1} {incr i -1} {
@@ -62,22 +69,26 @@ for {set i 16} {$i >= 1} {incr i -1} {
     lappend peakdet_devices [list xbl$i nfet $bleed [list $upper nref $lower vss]]
 }
 lappend peakdet_devices \
+    {xcs1  mim  {w 11 l 11}      {store vss}} \
+    {xcs2  mim  {w 11 l 11}      {store vss}} \
+    {xcs3  mim  {w 11 l 11}      {store vss}} \
     {xrs   nfet {w 1 l 0.15 nf 1} {store rst rsx vss}} \
-    {xrf   nfet {w 0.42 l 1 nf 1} {gate rst rfx vss}} \
-    {xn2o  nfet {w 2 l 1 nf 1}   {gate d2 vss vss}} \
-    {xn2   nfet {w 2 l 1 nf 1}   {d2 d2 vss vss}} \
-    {xn1   nfet {w 2 l 1 nf 1}   {d1 d1 vss vss}} \
-    {xn1o  nfet {w 2 l 1 nf 1}   {m1 d1 vss vss}} \
-    {xoin  nfet {w 0.42 l 0.15 nf 1} {offb off vss vss}} \
-    {xcd   pfet_hvt {w 0.84 l 0.35 nf 1} {gate gate vdd vdd}} \
     {xcc   pfet_hvt {w 0.84 l 0.35 nf 1} {store gate vdd vdd} 2} \
-    {xoff  pfet {w 1 l 0.15 nf 1} {gate offb vdd vdd}} \
+    {xcd   pfet_hvt {w 0.84 l 0.35 nf 1} {gate gate vdd vdd}} \
     {xpmo  pfet {w 2 l 1 nf 1}   {gate m1 vdd vdd}} \
+    {xoff  pfet {w 1 l 0.15 nf 1} {gate offb vdd vdd}} \
+    {xn2o  nfet {w 2 l 1 nf 1}   {gate d2 vss vss}} \
+    {xrf   nfet {w 0.42 l 1 nf 1} {gate rst rfx vss}} \
+    {xrfk  nfet {w 8 l 2 nf 1}   {rfx nref vss vss}} \
+    {xn1o  nfet {w 2 l 1 nf 1}   {m1 d1 vss vss}} \
+    {xn1   nfet {w 2 l 1 nf 1}   {d1 d1 vss vss}} \
+    {xn2   nfet {w 2 l 1 nf 1}   {d2 d2 vss vss}} \
+    {xoin  nfet {w 0.42 l 0.15 nf 1} {offb off vss vss}} \
     {xpm   pfet {w 2 l 1 nf 1}   {m1 m1 vdd vdd}} \
     {xoi   pfet {w 0.84 l 0.15 nf 1} {offb off vdd vdd}} \
     {xbp   pfet {w 2 l 2 nf 1}   {ib_pd ib_pd vdd vdd}} \
     {xbn   pfet {w 1 l 2 nf 1}   {nref ib_pd vdd vdd}} \
-    {xbt   pfet {w 48 l 2 nf 1}  {tail ib_pd vdd vdd}} \
+    {xbt   pfet {w 12 l 2 nf 1}  {tail ib_pd vdd vdd} 4} \
     [list xpd1 pfet_lvt $input_half {tail tail tail tail}] \
     [list xp1a pfet_lvt $input_half {d1 filt tail tail}] \
     [list xp2a pfet_lvt $input_half {d2 sense tail tail}] \
@@ -85,14 +96,27 @@ lappend peakdet_devices \
     [list xp1b pfet_lvt $input_half {d1 filt tail tail}] \
     [list xpd2 pfet_lvt $input_half {tail tail tail tail}] \
     {xrf1  res  {w 0.35 l 26.25} {in filt}} \
-    {xcf   mim  {w 10 l 10}      {filt vss}} \
-    {xcs1  mim  {w 11 l 11}      {store vss}} \
-    {xcs2  mim  {w 11 l 11}      {store vss}} \
-    {xcs3  mim  {w 11 l 11}      {store vss}}
+    {xcf   mim  {w 10 l 10}      {filt vss}}
 
 set ports(akips_holdcap) {top vss}
 set ports(akips_bootsw) {vdd vss a b trk}
 set ports(akips_peakdet) {vdd vss in store sense rst off ib_pd}
+
+# TRACK ORDER
+# Each channel stacks its tracks in groups outward from the row, * standing for the nets not
+# named. The switching nets take the outer tracks beyond a vss track, so that none of them runs
+# beside a held node, and the fast nodes take the inner tracks, which have the shortest stubs.
+set track_groups(akips_holdcap) {*}
+set track_groups(akips_bootsw) {{a b} bot {gate top} * vss {trk trkm trki trkc trkb trkbb trkd bdis}}
+set track_groups(akips_peakdet) {{gate store} * vss {rst off offb}}
+
+# Body taps of these nets go down to the lower channel, which their other terminals use, so that
+# they do not run beside the device's own gate stub.
+set bottom_taps(akips_holdcap) {}
+set bottom_taps(akips_bootsw) {a bot zx gx}
+set bottom_taps(akips_peakdet) {vdd}
+
+set labels(akips_bootsw) {trkm}
 
 # UNITS
 # Geometry is kept in Magic's internal units of 5 nm.
@@ -313,6 +337,12 @@ proc gap_between {left right} {
 }
 
 # A p-well of its own for each body net: one deep n-well, cut into holes by n-well strips.
+proc tap_side {net side style} {
+    global bottom_taps editing
+    if {$style eq "tap" && $net in $bottom_taps($editing)} { return bottom }
+    return $side
+}
+
 proc draw_dnw {entries well_net x pins_name} {
     upvar $pins_name pins
     set ring [i 1.03]
@@ -339,7 +369,8 @@ proc draw_dnw {entries well_net x pins_name} {
         lassign $placed width height terminals
         foreach t $terminals {
             lassign $t index side tx ty style
-            lappend pins [list [lindex $nets $index] $side $tx $ty $style]
+            set net [lindex $nets $index]
+            lappend pins [list $net [tap_side $net $side $style] $tx $ty $style]
         }
         set inner [expr {$inner + $width}]
         set top [expr {max($top, $bottom + $height)}]
@@ -384,7 +415,8 @@ proc draw_row {cell devices} {
             if {$previous ne ""} { set x [add_gap $x [gap_between $previous dnw]] }
             lassign [draw_dnw [lindex $entry 1] [lindex $entry 2] $x pins] width height
             set x [expr {$x + $width}]
-            set top [expr {max($top, $height)}]
+            # A long resistor may stand into the upper channel, whose tracks pass over it on metal3.
+            if {$kind ne "res"} { set top [expr {max($top, $height)}] }
             set previous dnw
             continue
         }
@@ -397,10 +429,12 @@ proc draw_row {cell devices} {
             lassign [place $name $kind $params $x 0] width height terminals
             foreach t $terminals {
                 lassign $t index side tx ty style
-                lappend pins [list [lindex $nets $index] $side $tx $ty $style]
+                set net [lindex $nets $index]
+            lappend pins [list $net [tap_side $net $side $style] $tx $ty $style]
             }
             set x [expr {$x + $width}]
-            set top [expr {max($top, $height)}]
+            # A long resistor may stand into the upper channel, whose tracks pass over it on metal3.
+            if {$kind ne "res"} { set top [expr {max($top, $height)}] }
             set previous $class
         }
     }
@@ -411,7 +445,7 @@ proc draw_row {cell devices} {
 # a net's two channels. A column takes the free gap between devices nearest to its net's
 # terminals, or else a place past the right end of the row.
 proc route {cell pins row_right row_top} {
-    global ports slots
+    global ports slots track_groups labels
     set pitch [i 1.0]
     set sides [dict create]
     set columns [dict create]
@@ -451,16 +485,35 @@ proc route {cell pins row_right row_top} {
         set order [lsort -command {apply {{a b} {
             expr {[lindex $a 1] < [lindex $b 1] ? -1 : 1}}}} [lmap net [dict keys $spans] {
                 list $net [tcl::mathfunc::min {*}[dict get $spans $net]] [tcl::mathfunc::max {*}[dict get $spans $net]]}]]
-        set ends {}
+        set groups $track_groups($cell)
+        set ends [lrepeat [llength $groups] {}]
+        set assigned {}
         foreach span $order {
             lassign $span net x1 x2
-            set track -1
-            for {set k 0} {$k < [llength $ends]} {incr k} {
-                if {[lindex $ends $k] + [i 1.0] <= $x1} { set track $k; break }
+            set band [lsearch -exact $groups *]
+            for {set g 0} {$g < [llength $groups]} {incr g} {
+                if {$net in [lindex $groups $g]} { set band $g; break }
             }
-            if {$track < 0} { set track [llength $ends]; lappend ends 0 }
+            set band_ends [lindex $ends $band]
+            set track -1
+            for {set k 0} {$k < [llength $band_ends]} {incr k} {
+                if {[lindex $band_ends $k] + [i 1.0] <= $x1} { set track $k; break }
+            }
+            if {$track < 0} { set track [llength $band_ends]; lappend band_ends 0 }
             set x2 [expr {max($x2, $x1 + [i 0.4])}]
-            lset ends $track $x2
+            lset band_ends $track $x2
+            lset ends $band $band_ends
+            lappend assigned [list $net $band $track $x1 $x2]
+        }
+        set first {}
+        set count 0
+        foreach band_ends $ends {
+            lappend first $count
+            incr count [llength $band_ends]
+        }
+        foreach a $assigned {
+            lassign $a net band track x1 x2
+            set track [expr {[lindex $first $band] + $track}]
             if {$side eq "top"} {
                 set y [expr {$row_top + [i 2.5] + $track * $pitch}]
             } else {
@@ -495,6 +548,17 @@ proc route {cell pins row_right row_top} {
         label $net c metal3
         port make $index
         incr index
+    }
+
+    # Internal nets named in the schematic
+    if {[info exists labels($cell)]} {
+        foreach net $labels($cell) {
+            set side [expr {[dict exists $track_y top $net] ? "top" : "bottom"}]
+            set y [dict get $track_y $side $net]
+            set x [tcl::mathfunc::min {*}[lmap p $pins {expr {[lindex $p 0] eq $net && [lindex $p 1] eq $side ? [lindex $p 2] : 1e12}}]]
+            box ${x}i [expr {$y - [i 0.2]}]i ${x}i [expr {$y + [i 0.2]}]i
+            label $net c metal3
+        }
     }
 }
 
