@@ -33,6 +33,7 @@ set bootsw_devices {
     {xdn   nfet {w 0.42 l 0.5 nf 1}  {trkd trkb vss vss}}
     {xin   nfet {w 0.42 l 0.15 nf 1} {trkb trkc vss vss}}
     {xtn   nfet {w 0.84 l 0.15 nf 1} {trkbb trkb vss vss}}
+    {xm8   nfet {w 2 l 0.15 nf 1}    {gx trkb vss vss}}
     {dnw {
         {xdm   nfet {w 2 l 0.15 nf 1}    {b trkb b a}}
         {xsw   nfet {w 2 l 0.15 nf 1}    {a gate b a}}
@@ -41,7 +42,6 @@ set bootsw_devices {
         {xm6p  nfet {w 0.84 l 0.15 nf 1} {z vddl zx zx}}
         {xm7p  nfet {w 2 l 0.15 nf 1}    {gate vddl gx gx}}
     } vdd}
-    {xm8   nfet {w 2 l 0.15 nf 1}    {gx trkb vss vss}}
     {xm1   nfet {w 4 l 0.15 nf 1}    {bot bdis vss vss}}
     {xcgx  mim  {w 2 l 2}            {gx vss}}
     {xm2   pfet {w 1 l 0.15 nf 1}    {top gate vddl top}}
@@ -107,7 +107,7 @@ set ports(akips_peakdet) {vdd vss in store sense rst off ib_pd}
 # named. The switching nets take the outer tracks beyond a vss track, so that none of them runs
 # beside a held node, and the fast nodes take the inner tracks, which have the shortest stubs.
 set track_groups(akips_holdcap) {*}
-set track_groups(akips_bootsw) {{a b} bot {gate top} * vss {trk trkm trki trkc trkb trkbb trkd bdis}}
+set track_groups(akips_bootsw) {{a b} bot gate {vddl vdd} * top vss {trk trkm trki trkc trkb trkbb trkd bdis}}
 set track_groups(akips_peakdet) {{gate store} * vss {rst off offb}}
 
 # Body taps of these nets go down to the lower channel, which their other terminals use, so that
