@@ -7,7 +7,7 @@
 * the supply, and the bootstrap capacitor is charged to less than the supply. A standing load keeps
 * the diode conducting, so vddl has one level whatever the history of refreshes: an unloaded diode
 * gave back each precharge's charge only by its subthreshold current and sank over many refreshes.
-xdl vddl vddl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, low Vt so vddl stays near 1.15 V at ss, 1.62 V and 0 C
+xdl vddl vddl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ diode, low Vt so vddl stays near 1.2 V at ss, 1.62 V and 0 C; wide, so it refills the top plate within the two open cycles
 xcrp vddl vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, holds vddl through an edge
 xld1 vddl vddl ld1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ load, 0.4 to 2 uA over the corners
 xld2 ld1 vddl ld2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four of L = 10 in series
@@ -65,5 +65,5 @@ xcgx gx vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 10 fF, keeps trkb's edge from l
 * SWITCH
 * The body follows a, so the gate-source and body-source voltages stay constant over the range.
 xsw a gate b a sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 300 Ohm against 1 pF
-xdm b trkb b a sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full-size dummy on the hold side, its charge cancels the switch's within 0.6 mV at the corners
+xdm b trkb b a sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ dummy on the hold side, a little over full size because the drawn gate wiring adds to the switch's charge
 .ends

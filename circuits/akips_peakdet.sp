@@ -19,10 +19,10 @@ xp1 d1 filt tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 
 xp2 d2 sense tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xp1
 
 * LOADS AND OUTPUT MIRRORS
-xn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input side load
-xn2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedback side load
-xn1o m1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unity mirror, long for output resistance
-xn2o gate d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks from the charger gate
+xn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input side load, wide so the pair keeps its drain-source voltage at the low input level of fast_hot
+xn2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ feedback side load
+xn1o m1 d1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unity mirror, long for output resistance
+xn2o gate d2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sinks from the charger gate
 xpm m1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ folds the input side current
 xpmo gate m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources into the charger gate
 
@@ -32,8 +32,8 @@ xpmo gate m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 * carried eleven gates and its pole fell inside the loop at 0.1 to 1 uA of charger current,
 * which left 33 deg of phase margin. The high threshold and the longer channel keep its
 * leakage at fast_hot below the bleed.
-xcd gate gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ mirror reference, small to keep the gate node fast; at l=0.15 it leaked 10 nA at fast_hot
-xcc store gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 nf=1 m=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two copies of the reference
+xcd gate gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.35 nf=1 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ mirror reference, small to keep the gate node fast; at l=0.15 it leaked 10 nA at fast_hot
+xcc store gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.35 nf=1 m=2 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ two copies of the reference
 
 * CHARGER OFF
 xoi offb off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
@@ -74,4 +74,5 @@ xbl16 bl15 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.1
 xcs1 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 xcs2 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 xcs3 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
+xcs4 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, the fourth for phase margin against the drawn charger gate
 .ends

@@ -12,7 +12,7 @@ set holdcap_unit {w 11 l 11}
 # come first in the deep n-well, so that a and b run beside no node that moves at the opening.
 set bootsw_devices {
     {xcrp  mim  {w 14 l 14}          {vddl vdd}}
-    {xdl   pfet_lvt {w 4 l 0.35 nf 1} {vddl vddl vdd vdd}}
+    {xdl   pfet_lvt {w 12 l 0.35 nf 1} {vddl vddl vdd vdd}}
     {xld1  nfet {w 0.42 l 10 nf 1}   {vddl vddl ld1 vss}}
     {xld2  nfet {w 0.42 l 10 nf 1}   {ld1 vddl ld2 vss}}
     {xld3  nfet {w 0.42 l 10 nf 1}   {ld2 vddl ld3 vss}}
@@ -35,7 +35,7 @@ set bootsw_devices {
     {xtn   nfet {w 0.84 l 0.15 nf 1} {trkbb trkb vss vss}}
     {xm8   nfet {w 2 l 0.15 nf 1}    {gx trkb vss vss}}
     {dnw {
-        {xdm   nfet {w 2 l 0.15 nf 1}    {b trkb b a}}
+        {xdm   nfet {w 2.5 l 0.15 nf 1}  {b trkb b a}}
         {xsw   nfet {w 2 l 0.15 nf 1}    {a gate b a}}
         {xm5   nfet {w 1 l 0.15 nf 1}    {bot gate a bot}}
         {xm6   nfet {w 0.84 l 0.15 nf 1} {zx trkbb bot bot}}
@@ -72,17 +72,18 @@ lappend peakdet_devices \
     {xcs1  mim  {w 11 l 11}      {store vss}} \
     {xcs2  mim  {w 11 l 11}      {store vss}} \
     {xcs3  mim  {w 11 l 11}      {store vss}} \
+    {xcs4  mim  {w 11 l 11}      {store vss}} \
     {xrs   nfet {w 1 l 0.15 nf 1} {store rst rsx vss}} \
-    {xcc   pfet_hvt {w 0.84 l 0.35 nf 1} {store gate vdd vdd} 2} \
-    {xcd   pfet_hvt {w 0.84 l 0.35 nf 1} {gate gate vdd vdd}} \
+    {xcc   pfet_hvt {w 0.63 l 0.35 nf 1} {store gate vdd vdd} 2} \
+    {xcd   pfet_hvt {w 0.63 l 0.35 nf 1} {gate gate vdd vdd}} \
     {xpmo  pfet {w 2 l 1 nf 1}   {gate m1 vdd vdd}} \
     {xoff  pfet {w 1 l 0.15 nf 1} {gate offb vdd vdd}} \
-    {xn2o  nfet {w 2 l 1 nf 1}   {gate d2 vss vss}} \
+    {xn2o  nfet {w 6 l 1 nf 1}   {gate d2 vss vss}} \
     {xrf   nfet {w 0.42 l 1 nf 1} {gate rst rfx vss}} \
     {xrfk  nfet {w 8 l 2 nf 1}   {rfx nref vss vss}} \
-    {xn1o  nfet {w 2 l 1 nf 1}   {m1 d1 vss vss}} \
-    {xn1   nfet {w 2 l 1 nf 1}   {d1 d1 vss vss}} \
-    {xn2   nfet {w 2 l 1 nf 1}   {d2 d2 vss vss}} \
+    {xn1o  nfet {w 6 l 1 nf 1}   {m1 d1 vss vss}} \
+    {xn1   nfet {w 6 l 1 nf 1}   {d1 d1 vss vss}} \
+    {xn2   nfet {w 6 l 1 nf 1}   {d2 d2 vss vss}} \
     {xoin  nfet {w 0.42 l 0.15 nf 1} {offb off vss vss}} \
     {xpm   pfet {w 2 l 1 nf 1}   {m1 m1 vdd vdd}} \
     {xoi   pfet {w 0.84 l 0.15 nf 1} {offb off vdd vdd}} \
