@@ -18,6 +18,8 @@ LSB_STEP = 16
 MAX_TRANSIENTS = 24
 FULL_SCALE_C = 16e-15
 SETTLE_S = 20e-6
+REARM_S = 17e-6
+FULL_SCALE_STOP_S = 80e-6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -146,6 +148,20 @@ def after_full_scale(threshold_e, shift_v, gain_v_per_e):
     return threshold_e - shift_v / gain_v_per_e
 
 
+def electrons(level_v, gain_v_per_e):
+    """A level at the preamplifier output in electrons at its input."""
+    if not gain_v_per_e > 0:
+        raise ValueError("the preamplifier gain must be positive")
+    return level_v / gain_v_per_e
+
+
+def dead_time(rise_s, fall_s):
+    """Time hit stays high; a fall before the rise means the edges were misread."""
+    if not fall_s > rise_s:
+        raise ValueError(f"hit fell at {fall_s:.3e} s, before it rose at {rise_s:.3e} s")
+    return fall_s - rise_s
+
+
 # NGSPICE SESSION
 
 class Session:
@@ -241,16 +257,29 @@ def main():
         # AFTER A FULL-SCALE HIT
         # The output is compared with the reference 20 us after a 16 fC hit, when the tail has decayed,
         # and the change of their difference is referred to the input with this hit's own gain.
-        out = session.transient(FULL_SCALE_C, code, SETTLE_S + 20e-9, 20e-9, [
+        # The release margin is the output above the reference as hit falls on the tail. The run goes on
+        # to 80 us, because the tail of a slow sample is still above the release point at 20 us, and a
+        # hit that has not fallen by then fails its measure.
+        middle = 0.5 * vdd
+        out = session.transient(FULL_SCALE_C, code, FULL_SCALE_STOP_S, 20e-9, [
             "meas tran out_before find v(out) at=15n",
             "meas tran ref_before find v(xdisc.ref) at=15n",
             f"meas tran out_after find v(out) at={SETTLE_S:g}",
             f"meas tran ref_after find v(xdisc.ref) at={SETTLE_S:g}",
-            "meas tran out_peak max v(out) from=15n to=200n"])
-        values = {name: measured(out, name) for name in ("out_before", "ref_before", "out_after", "ref_after", "out_peak")}
+            f"meas tran ref_rearm find v(xdisc.ref) at={REARM_S + 20e-9:g}",
+            "meas tran out_peak max v(out) from=15n to=200n",
+            f"meas tran hit_rise when v(hit)={middle:g} rise=1",
+            f"meas tran hit_fall when v(hit)={middle:g} fall=1",
+            "let margin = v(out) - v(xdisc.ref)",
+            f"meas tran release find margin when v(hit)={middle:g} fall=1"])
+        names = ("out_before", "ref_before", "out_after", "ref_after", "ref_rearm", "out_peak", "hit_rise",
+                 "hit_fall", "release")
+        values = {name: measured(out, name) for name in names}
         gain = (values["out_peak"] - values["out_before"]) / (FULL_SCALE_C / ELECTRON)
         shift = (values["out_after"] - values["ref_after"]) - (values["out_before"] - values["ref_before"])
         after = after_full_scale(threshold, shift, gain)
+        ref_error = electrons(values["ref_rearm"] - values["ref_before"], gain)
+        dead = dead_time(values["hit_rise"], values["hit_fall"])
     finally:
         session.close()
 
@@ -258,6 +287,10 @@ def main():
     print(f"code = {code}")
     print(f"lsb_e = {lsb:.2f}")
     print(f"threshold_after_fs_e = {after:.1f}")
+    print(f"release_mv = {1e3 * values['release']:.3f}")
+    print(f"hysteresis_mv = {1e3 * (threshold * gain - values['release']):.3f}")
+    print(f"dead_time_us = {1e6 * dead:.3f}")
+    print(f"ref_error_e = {ref_error:.1f}")
 
 
 if __name__ == "__main__":

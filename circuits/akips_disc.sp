@@ -25,10 +25,7 @@ xm8 out2 n5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 
 * THIRD STAGE
 * out2 swings only between vss and tail2 (0.7 to 1 V), so a current-source load restores the full swing.
-* Reset holds hit low, because at a code whose threshold is below the hysteresis both states are
-* stable at rest.
 xm9 n3 ib_disc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA load
-xm32 n3 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds hit low in reset, overrides the 1 uA load
 xm10 n3 out2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt, trips near 0.4 V, well below the 0.65 V high level of out2
 
 * OUTPUT INVERTERS
@@ -39,10 +36,19 @@ xm15 hit hitb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.19 as=0.19
 
 * HYSTERESIS
 * The current is steered, never switched off, so its source stays saturated. Moving it from trim_p
-* to trim_n lowers the trip point by twice its own offset.
-xm16 hys ib_disc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near 90 nA, 4 mV of hysteresis at the input
-xm17 trim_p n3 hys vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum for low Vt
-xm18 trim_n hitb hys vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum for low Vt
+* to trim_n lowers the trip point by twice its own offset. Reset steers it to the resting side, so a
+* discriminator left high at rest falls.
+xm16 hys ib_disc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 55 nA, 3.4 to 4.7 mV of hysteresis over the corners, 17 um2 for matching
+xm17 trim_p armed hys vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum for low Vt
+xm18 trim_n armedb hys vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum for low Vt
+
+* STATE GATE
+xm32 armedb n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm33 armedb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm34 armedb n3 stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm35 stack rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm36 armed armedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm37 armed armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * REFERENCE FILTER
 * The reference is the preamplifier output itself, low-passed with a time constant near 1 ms
@@ -54,9 +60,10 @@ xm18 trim_n hitb hys vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 
 * The resistor's gate must not follow vin during a hit, because its channel would then fill and
 * empty onto ref (1 mV after a 16 fC hit). So the gate is fed through a pseudo-resistor onto a
 * MOS capacitor (tens of ms), which takes the baseline but not a hit.
-* Hazard: ref floats while hit is high, so an operating point can settle with hit stuck high.
-* Benches hold rst_n low through the operating point. The resistor uses four devices of L=10, because
-* a single nfet_01v8 of L=20 gives no operating point at ss and 0 C.
+* Hazard: ref floats while hit is high. A reset released before the preamplifier has settled can
+* leave hit high with a stale reference, and a later reset then clears it only through the slow
+* bypass. The resistor uses four devices of L=10, because a single nfet_01v8 of L=20 gives no
+* operating point at ss and 0 C.
 xm19 rg ib_disc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near 25 nA for the resistor bias
 xm20 rg rg vin vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, sets the gate a Vgs above vin
 xm29 rp rp rg rg sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pseudo-resistor, above 100 GOhm near zero bias
@@ -70,7 +77,13 @@ xm23 vin hitb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 p
 xc0 ref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, kT/C noise 45 uV
 
 * RESET BYPASS
-xm24 vin rstb ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 0.2 mV of charge injection on 2 pF, settles in 100 ns
+* The fast path conducts only while the discriminator is low, so a reset during a hit leaves the
+* reference at the baseline. The slow path is a current source of about 0.3 nA, which moves the
+* reference by at most 0.15 mV in a 1 us reset during a hit, and which gives the operating point
+* a single solution with the reference on vin.
+xm24 vin rstb bypass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little charge to inject
+xm38 bypass hitb ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, off while hit is high
+xm39 bypass rgf ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/150 of xm20 at a baseline Vgs, near 0.15 nA
 xm25 rstb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
 xm26 rstb rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 .ends

@@ -112,3 +112,35 @@ def test_an_ngspice_error_voids_the_block():
         trim.check_output("doAnalyses: TRAN:  Timestep too small; time = 2.1e-08\n")
     with pytest.raises(trim.SimulationError):
         trim.check_output("Error: unknown subckt: xbhit hit_core 0 0 vdd vdd hit sky130_fd_sc_hd__buf_2\n")
+
+
+# FULL-SCALE HIT
+
+def test_a_level_in_electrons():
+    assert trim.electrons(2.34e-3, 2.34e-6) == pytest.approx(1000.0)
+    assert trim.electrons(-0.117e-3, 2.34e-6) == pytest.approx(-50.0)
+
+
+def test_a_level_needs_a_positive_gain():
+    with pytest.raises(ValueError):
+        trim.electrons(1e-3, 0.0)
+    with pytest.raises(ValueError):
+        trim.electrons(1e-3, -2.34e-6)
+
+
+def test_dead_time_of_a_hit():
+    assert trim.dead_time(3.1e-8, 5.231e-6) == pytest.approx(5.2e-6)
+
+
+def test_dead_time_with_edges_swapped_fails():
+    with pytest.raises(ValueError):
+        trim.dead_time(5.231e-6, 3.1e-8)
+    with pytest.raises(ValueError):
+        trim.dead_time(3.1e-8, 3.1e-8)
+
+
+def test_a_latched_discriminator_fails_its_release():
+    latched = " meas tran release find margin when v(hit)=0.9 fall=1 failed!\n"
+    with pytest.raises(trim.SimulationError):
+        trim.measured(latched, "release")
+    assert trim.measured("release             =  2.312000e-03\n", "release") == pytest.approx(2.312e-3)
