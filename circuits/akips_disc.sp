@@ -38,7 +38,7 @@ xm15 hit hitb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.19 as=0.19
 * The current is steered, never switched off, so its source stays saturated. Moving it from trim_p
 * to trim_n lowers the trip point by twice its own offset. Reset steers it to the resting side, so a
 * discriminator left high at rest falls.
-xm16 hys ib_disc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 55 nA, 3.4 to 4.7 mV of hysteresis over the corners, 17 um2 for matching
+xm16 hys ib_disc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 55 nA, 3.0 to 5.2 mV of hysteresis over the corners and samples, 17 um2 for matching
 xm17 trim_p armed hys vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum for low Vt
 xm18 trim_n armedb hys vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum for low Vt
 

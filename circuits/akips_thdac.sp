@@ -5,7 +5,7 @@
 xm0 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 uA diode, wide so the unit is near 1/130 at a modest length
 
 * PEDESTAL
-xm1 trim_p ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=13 m=26 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 26 units, 165 nA, trip point near 7 mV at code 32 with the hysteresis current
+xm1 trim_p ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=13 m=31 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 31 units, 200 nA, trip point near 7 mV at code 32 with the hysteresis current
 
 * BIT SOURCES
 * Every bit is made of separate unit devices, because the units run in weak inversion, where
