@@ -78,12 +78,12 @@ xc0 ref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, kT/C noise 45 uV
 
 * RESET BYPASS
 * The fast path conducts only while the discriminator is low, so a reset during a hit leaves the
-* reference at the baseline. The slow path is a current source of about 0.3 nA, which moves the
-* reference by at most 0.15 mV in a 1 us reset during a hit, and which gives the operating point
-* a single solution with the reference on vin.
+* reference at the baseline. The slow path is a current source of a fraction of a nA at the
+* baseline, which moves the reference by 0.2 to 0.9 mV in a 1 us reset during a 16 fC hit, and
+* which gives the operating point a single solution with the reference on vin.
 xm24 vin rstb bypass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little charge to inject
 xm38 bypass hitb ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, off while hit is high
-xm39 bypass rgf ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/150 of xm20 at a baseline Vgs, near 0.15 nA
+xm39 bypass rgf ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/150 of xm20 at a baseline Vgs
 xm25 rstb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
 xm26 rstb rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 .ends
