@@ -207,15 +207,16 @@ def main():
 
     # HOLDS AFTER A REFRESH
     # The hit comes after the first idle refresh, so the bootstrap capacitor was last charged by a
-    # refresh and not by the reset sequence. Each is compared with the first hold after rst_n.
+    # refresh and not by the reset sequence. Each held value is compared with that of the first hold
+    # after rst_n. The idle level before the hit is not, because at the slow corners the storage is
+    # still settling from the refresh by a few tenths of a mV, which no readout sees.
     refreshed = {}
     for charge in (CHARGES_FC[0], FULL_SCALE_FC):
         name = f"refresh_{charge:g}fc".replace(".", "p")
         park = "0.2" if charge >= 8.0 else None
         figures = run(folder, name, [(charge, AFTER_REFRESH)], 3, park=park, nodes=nodes, rearm=3)
         stress.append((figures["stress"][0], name, figures["stress"][1]))
-        step = figures["aout1"] - figures["fol0"]
-        refreshed[charge] = 100 * (step - steps[CHARGES_FC.index(charge)]) / full_scale
+        refreshed[charge] = 100 * (figures["aout1"] - results[charge]["aout1"]) / full_scale
 
     worst = max(stress)
     top = results[FULL_SCALE_FC]

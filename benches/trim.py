@@ -17,8 +17,7 @@ TOP_CODE = 63
 LSB_STEP = 16
 MAX_TRANSIENTS = 24
 FULL_SCALE_C = 16e-15
-SETTLE_S = 20e-6
-REARM_S = 17e-6
+QUIET_S = 6.3e-6
 FULL_SCALE_STOP_S = 80e-6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -255,30 +254,30 @@ def main():
             threshold = inside(bisect(fires_at(code), *window, 5), window)
 
         # AFTER A FULL-SCALE HIT
-        # The output is compared with the reference 20 us after a 16 fC hit, when the tail has decayed,
-        # and the change of their difference is referred to the input with this hit's own gain.
-        # The release margin is the output above the reference as hit falls on the tail. The run goes on
-        # to 80 us, because the tail of a slow sample is still above the release point at 20 us, and a
-        # hit that has not fallen by then fails its measure.
+        # The output is compared with the reference where the channel re-arms, the controller's quiet
+        # wait after the discriminator falls on the tail of a 16 fC hit, and the change of their
+        # difference is referred to the input with this hit's own gain. The release margin is the output
+        # above the reference as hit falls. The run goes on to 80 us, because the tail of a slow sample
+        # stays above the release point for up to about 35 us.
         middle = 0.5 * vdd
         out = session.transient(FULL_SCALE_C, code, FULL_SCALE_STOP_S, 20e-9, [
             "meas tran out_before find v(out) at=15n",
             "meas tran ref_before find v(xdisc.ref) at=15n",
-            f"meas tran out_after find v(out) at={SETTLE_S:g}",
-            f"meas tran ref_after find v(xdisc.ref) at={SETTLE_S:g}",
-            f"meas tran ref_rearm find v(xdisc.ref) at={REARM_S + 20e-9:g}",
             "meas tran out_peak max v(out) from=15n to=200n",
             f"meas tran hit_rise when v(hit)={middle:g} rise=1",
             f"meas tran hit_fall when v(hit)={middle:g} fall=1",
             "let margin = v(out) - v(xdisc.ref)",
-            f"meas tran release find margin when v(hit)={middle:g} fall=1"])
-        names = ("out_before", "ref_before", "out_after", "ref_after", "ref_rearm", "out_peak", "hit_rise",
-                 "hit_fall", "release")
+            f"meas tran release find margin when v(hit)={middle:g} fall=1",
+            f"let rearm = hit_fall + {QUIET_S:g}",
+            "meas tran out_after find v(out) at=$&rearm",
+            "meas tran ref_after find v(xdisc.ref) at=$&rearm"])
+        names = ("out_before", "ref_before", "out_after", "ref_after", "out_peak", "hit_rise", "hit_fall",
+                 "release")
         values = {name: measured(out, name) for name in names}
         gain = (values["out_peak"] - values["out_before"]) / (FULL_SCALE_C / ELECTRON)
         shift = (values["out_after"] - values["ref_after"]) - (values["out_before"] - values["ref_before"])
         after = after_full_scale(threshold, shift, gain)
-        ref_error = electrons(values["ref_rearm"] - values["ref_before"], gain)
+        ref_error = electrons(values["ref_after"] - values["ref_before"], gain)
         dead = dead_time(values["hit_rise"], values["hit_fall"])
     finally:
         session.close()

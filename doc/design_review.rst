@@ -23,7 +23,8 @@ First review
      - A bleed of 20 to 50 nA on the storage loses 1.2 to 4.3 mV of a 1.6 fC step at slow_hot before the
        hold, so the carried step falls under 85 %.
      - serious
-     - No bleed. The storage only leaks, and the refresh re-baselines it every 256 idle cycles.
+     - A constant bleed of about 5 nA, not 20 to 50 nA, which gives the loop an idle point and takes
+       about 0.4 mV off the storage between the peak and the hold at every amplitude.
      - ``function`` and ``function_typ`` rows, ``model_agreement`` (pending)
    * - R2
      - A reset to ground fights the peak detector's own loop, and the storage overshoots by 0.3 V at
@@ -142,3 +143,101 @@ Second review
        for ``CLEAR`` cycles, after ``rst_n`` and in every refresh.
      - ``reset_during_hold`` row from ``inl`` (pending: the hold capacitor is cleared, but the
        discriminator reference keeps the tail after ``rst_n``)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as waveforms at tt, run at crossed corners and over 8 mismatch samples of the
+``channel`` bench, and the plan for the drawn core, the model and the logic was read against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The peak detector's loop had 28 deg of phase margin at slow_cold and 22 deg at the cold slow
+       crossing with low passives, at 0.1 uA of charger current, where the charger mirror's diode
+       puts a pole inside the loop.
+     - serious
+     - A two-to-one charger mirror (was five-to-one) with a 24 uA tail, four storage units, and the
+       charger's gate node kept short in the layout.
+     - ``peakdet_stability`` row on the extracted core at every corner; crossings in
+       ``doc/operating_points.rst``
+   * - C2
+     - The preamplifier's rise time was 7.65 ns at slow_hot against 7 ns.
+     - serious
+     - The peak detector's input filter resistor went from 10 to 30 kOhm, which takes its 0.2 pF off
+       the output, and the input device runs at 106 uA.
+     - ``rise_time`` row at every corner; crossings
+   * - C3, P2
+     - The switch's inner supply was an unloaded diode, so the gate drive followed the history of
+       refreshes and fell by 0.44 V over ten refreshes at slow_cold.
+     - serious
+     - A low-Vt diode with a standing load and three open cycles a refresh.
+     - ``refresh_drive`` row (slow_cold, fast_hot) on the ``refresh`` deck; ``refresh_small`` and
+       ``refresh_full`` rows from ``inl``
+   * - C4
+     - A 1.6 fC hit was carried at 85.1 % at fast_hot, with a 1.43 mV pedestal.
+     - serious
+     - A dummy a little over the switch's size, the switch's control nets kept away from its bottom
+       plate in the layout, and wider OTA loads in the peak detector, which capture the step faster.
+     - ``function`` and ``carried_mismatch`` rows
+   * - C5
+     - A 16 fC hit leaves the channel dead for about 17 us, which nothing printed.
+     - minor
+     - ``inl`` prints the dead time at 1.6 and 16 fC, and the ``hit_rate`` bench runs a settled train
+       at the rate that the dead time allows.
+     - ``hit_rate_threshold`` and ``hit_rate_step`` rows
+   * - C6
+     - The reference rose 3.1 mV on a 16 fC edge before its switch opened.
+     - minor
+     - The kick comes from the input pair's common source through the reference-side gate, not from
+       the filter switch, and it returns as the pair rebalances. Its error at re-arm is printed.
+     - ``trim`` prints ``ref_error_e`` in every sample at every corner
+   * - C7
+     - A discriminator whose threshold lies below its hysteresis stays high after a hit, and the
+       controller waits with ``busy`` high and no sign.
+     - serious
+     - A smaller, better-matched hysteresis current, a release margin printed in every trim sample,
+       and a ``stuck`` flag from the controller after 4096 cycles of a high discriminator.
+     - ``release_margin`` and ``hysteresis`` rows; ``controller_sequences`` row
+   * - P1
+     - The whole run would pass 180 CPU minutes once the core, the model and the logic were added.
+     - serious
+     - The benches with the controller take a 10 ns step with a 12 ns controller delay, which halved
+       ``inl``, and the holds after a refresh are two more runs of ``inl``.
+     - the CPU table in the README
+   * - P3
+     - At ss, 1.62 V, 0 C with low passives the follower left 0.23 V for its cascoded source, and the
+       switch saw 2.06 V across ``xm7p`` on a 32 fC hit.
+     - serious
+     - One long current source instead of the cascode, and a lower inner supply at the cold corners.
+     - ``akips_crossing`` configuration (``crossing_headroom``, ``crossing_switch_stress``,
+       ``crossing_inl``, ``crossing_function``)
+   * - P4
+     - The stress measurement failed on an extracted netlist, and a layout fault judged by ``inl``
+       would be caught by a crash.
+     - serious
+     - The measurement takes an extracted netlist's capacitors as wiring and still fails on any other
+       element; the layout fault is caught by LVS.
+     - ``tests/test_switch_stress.py``; the ``akips_core`` fault
+   * - P5
+     - PMOS devices on the boosted plate cannot share the switch's deep n-well.
+     - minor
+     - They have their own n-well outside it.
+     - ``akips_core`` LVS and DRC
+   * - P6
+     - The model agreement must compare held steps, not absolute outputs.
+     - minor
+     - Taken into the model bench.
+     - ``model_agreement`` (pending)
+   * - P7
+     - An edge in the three warning cycles before a refresh is held while ``busy`` is high.
+     - minor
+     - The datasheet and the logic bench will define ``busy`` with that window.
+     - ``controller_sequences`` row; logic bench (pending)
