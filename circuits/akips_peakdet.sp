@@ -74,5 +74,6 @@ xbl16 bl15 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.1
 xcs1 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 xcs2 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 xcs3 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
-xcs4 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, the fourth for phase margin against the drawn charger gate
+xcs4 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
+xcs5 store vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, the fourth and fifth for phase margin against the drawn charger gate
 .ends

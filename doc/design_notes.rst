@@ -1,8 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut of the channel, with its cause and its fix.
-Figures are from the schematic at tt unless a corner is named.
+Each entry is a failure met while designing the channel, with its cause and its fix. The first part
+covers the first cut at typical, the second the work on corners, mismatch and the drawn core. Figures
+are from the schematic at tt unless a corner is named or the entry says the core was extracted.
+
+First cut
+=========
 
 Bias
 ----
@@ -139,3 +143,143 @@ Controller and benches
 - The first noise injection was 30 times too large and fired the discriminator before the hit. It is sized
   from the ``.noise`` result (0.55 mV rms at the output at tt), and the channel bench prints the realised
   ``noise_mv``.
+
+Corners, mismatch and the drawn core
+====================================
+
+Figures in this part come from ``signoff sim`` runs of single benches while designing; the tables of
+the README come from the whole ``signoff run``.
+
+Sensor model and undershoot
+---------------------------
+
+- A 1.6 fC hit at the re-arm after a 16 fC readout read 0.25 to 0.30 % of full scale low. The cause was
+  in the bench, not the channel: the sensor's shot-noise resistor (86 MOhm to a fixed 0.4 V) gave the
+  electrode a restore path. A hit drops the electrode by about 3 mV, and that resistor then pulls
+  about 35 pA through the coupling capacitor and the feedback resistor, which holds the output 0.6 mV
+  low for about 0.5 ms. The resistor now sits in a loop of its own and only its short-circuit noise
+  current is copied onto the electrode. The ``rearm_after_full_scale`` row went to -0.03 % at tt on
+  the schematic. The load and cascode gate filters were ruled out first: they move by under 0.2 mV.
+
+Preamplifier
+------------
+
+- The rise time at 1.6 fC was 7.65 ns at slow_hot. It follows about 2.2 Cin Cout / (gm Cf) with
+  about 0.6 pF on each side. The first attempt raised the input to 126 uA and met 6.15 ns at every
+  corner, but took the channel to 452 uW with the new peak detector. The peak detector's input filter
+  resistor then went from 10 to 30 kOhm, which takes its 0.2 pF off the output, and the input device
+  went back to 106 uA on 22 fingers. The rise time is 4.6 to 5.1 ns over the four corners.
+- The feedback bias mirror and the replica input were enlarged for matching (10 um2 a mirror device,
+  four replica fingers). Note that the replica's four fingers are one instance with ``m``, which draws
+  one mismatch, so the simulated spread of the decay did not change: the mismatch run sees the
+  replica as one finger.
+
+Peak detector
+-------------
+
+- The loop had 28 deg of phase margin at slow_cold and 22 deg at the cold slow crossing with low
+  passives, at 0.1 uA of charger current. The pole of the charger gate node, set by the mirror
+  diode's weak-inversion gm over the gate capacitance, fell inside the loop. Attempts, each run on
+  the ``stability`` bench:
+
+  1. A one-to-two mirror with a 30 uA tail: 57 deg at slow_cold, but the charger ran out of gate
+     headroom at 30 uA of load, and a 16 fC capture stopped 2.4 mV short.
+  2. A one-to-three mirror with a 20 uA tail: 39.6 deg at slow_cold.
+  3. A one-to-two mirror with a 24 uA tail and 0.75 pF of storage: 62 deg on the schematic, and 33 deg
+     once the first drawing added 32 fF to the charger gate and 80 fF to the storage.
+  4. The charger gate's devices grouped in the layout (11.5 fF of wiring), a fourth storage unit and a
+     smaller charger (0.63 um): 47 deg at slow_cold with the extracted core, 62 to 77 deg elsewhere.
+
+- A resistor of 300 kOhm from the charger gate to ``vdd`` gave 83 deg, but it cut the loop gain at
+  small charger currents, and a 16 fC capture stopped 16 mV short.
+- The ngspice operating point of the whole channel failed at ss, 1.98 V, 70 C once the filter was
+  30 kOhm, and the storage settled at 2.3 V. Two causes: a switch held closed from the start leaves its
+  bootstrap charge undefined, and ngspice's stepped-gmin variant, chosen by ``gminsteps``, failed
+  where its default dynamic stepping converged. Benches with static controls now keep the switch
+  open, the stability bench gives the bootstrap nodes a starting guess, and the configurations set
+  ``itl1`` and ``itl6`` only.
+- With the extracted core, a 1.6 fC step was captured 3 mV short at fast_hot. The OTA's NMOS diode
+  loads (W = 2 um) sat at 0.76 V, which left the lvt input pair 0.16 V of drain-source voltage at the
+  low input level of fast_hot, so its gm dropped to about 40 uS. At W = 6 um the capture loss is
+  1.8 mV and the carried step 94 % (no noise).
+
+Bootstrapped switch and hold capacitor
+--------------------------------------
+
+- The gate drive followed the history of refreshes, because the inner supply was an unloaded PMOS
+  diode that gave back each precharge only by its subthreshold current (1.35 V down to 0.91 V over
+  ten refreshes at slow_cold on the ``refresh`` deck). An NMOS-diode load on a ``pfet_01v8`` diode
+  held the level but left ``vddl`` at 0.90 V at slow_cold, where the switch logic no longer switched.
+  The diode is now a low-Vt PMOS with a standing load of four L = 10 devices, and the clamp at the
+  input is a low-Vt NMOS. Still, at fast_hot the drive fell 64 mV after ten refreshes on the extracted
+  core, because the precharge emptied the 0.4 pF reservoir by 0.2 V and the diode refilled it too
+  slowly within the two open cycles. A three times wider diode and a third open cycle bring the
+  change to -23 mV at slow_cold and -21 mV at fast_hot.
+- Longer ``xm2``, ``xm8`` and ``xm9`` (to cut leakage from the boosted nodes) left the drive change
+  unchanged and moved the pedestal by 1 mV, so they were put back.
+- The pedestal was 1.1 to 1.3 mV. A full-size dummy brought it to -0.1 to +0.6 mV on the schematic.
+  The drawn gate wiring adds to the switch's charge, and the dummy is now 2.5 um.
+- On the first drawing the hold node stepped 10 to 13 mV down as the switch opened. About 11 fF of
+  wiring joined the bottom plate to the control nets (``trkc``, ``trkbb``, ``trkm``, ``trki``), which
+  swing 1.5 V at the opening edge while ``xm5`` still joins the bottom plate to the storage. The
+  control nets now run on the outer tracks beyond a ``vss`` track, and the step is under 0.5 mV.
+- The first drawing put 54 fF on the boosted gate and 57 fF on the top plate, which cut the gate drive
+  at tt from 1.38 V to 0.93 V. The bootstrap capacitor went from 0.2 to 0.5 pF and the bootstrap
+  devices sit beside it (gate 21 fF, top plate 23 fF).
+- Drawn, the two input resistors take the substrate as their body, so ``trk``'s overshoot of the
+  kit buffer's edge appeared between ``xrin1`` and ``vss``: 2.05 V at fast_hot. A 40 fF capacitor on
+  ``trk`` cut it to 2.00 V.
+- Magic drops a resistor's implant when it writes the same subcell into a second GDS, and the resistor
+  then extracts as a generic poly resistor. The layout script writes each GDS flat.
+
+Follower
+--------
+
+- At ss, 1.62 V, 0 C with low passives the follower reached 1.393 V at full scale, 0.227 V under the
+  supply, where its cascoded source needed 0.27 V, and its gain fell to 0.96. The source is now one
+  L = 1 device that holds its current down to about 0.17 V, and the gain at that point is 0.982.
+
+Discriminator and DAC
+---------------------
+
+- After trim the margin between the threshold and the hysteresis was 1.0 to 2.3 mV at tt. The
+  hysteresis source (0.42/5, about 20 % mismatch) is now a 1/17 device at about 55 nA, and the release
+  margin is at least 2.2 mV in 80 samples. The DAC pedestal went from 26 to 31 units to keep the
+  trimmed codes inside the range.
+- The hysteresis grows with temperature, while the threshold in mV is lowest at slow_hot. slow_cold is
+  left about 0.04 mV above the 3 mV floor.
+- A ``rst_n`` pulse during a 16 fC hold copied the hit's tail onto the reference (-9.8 % of full scale
+  on the next 1.6 fC hit). The bypass now conducts only while the discriminator is low, and reset
+  steers the hysteresis current to its resting side instead of forcing ``hit`` low. With the
+  conditional bypass, ngspice settled at low codes with ``hit`` high, so a current-limited path sets
+  the reference in reset. The row now reads -0.02 to -0.08 %.
+- Open: the bypass is blocked while ``hit`` is high, so a ``rst_n`` released before the preamplifier
+  has settled after power-up (about 10 us) leaves ``hit`` high with the reference far below the
+  output, and a later short reset does not clear it. ``rst_n`` must be held low until the
+  preamplifier has settled.
+- The 3 mV rise of the reference on a 16 fC edge comes from the input pair's common source through
+  the reference-side device's gate capacitance, not from the filter switch: with the switch held open
+  it is unchanged. It returns as the pair rebalances.
+- ``trim`` compared output and reference 20 us after a 16 fC hit. In slow mismatch samples the
+  discriminator was still high then (dead times up to 30 us at slow_cold), so the figure described no
+  hit that the channel could take. It is now taken where the channel re-arms.
+
+Controller and benches
+----------------------
+
+- The benches with the controller took a 2 ns step because of the co-simulation delay. With a 12 ns
+  controller delay and a 10 ns step a whole 1.6 fC cycle runs in 21 s instead of 45 s, and the held
+  value moves by 0.05 mV, so ``inl`` takes about 5 minutes a corner.
+- A stuck discriminator left the channel waiting in recovery with no sign. The controller raises
+  ``stuck`` after 4096 cycles of a high discriminator, far longer than any hit, and re-arms by itself
+  once the discriminator falls.
+- A settled hit train would need thousands of hits, because the electrode restores through 1 GOhm in
+  about 5 ms and the reference filter settles in a few ms. The ``hit_rate`` bench starts the electrode
+  where the train's mean current leaves it, runs 60 hits, starts a second run with the reference at
+  the mean of the output that its filter saw in the first, and prints how far the reference still
+  moves.
+- In the hit train the output's baseline between hits sits 10 mV low at 59 kHz of 16 fC hits, which
+  is the coupling capacitor passing the train's mean current through the feedback resistor. The
+  reference follows it to within about 0.5 mV from the tails below the threshold, and a further
+  1 mV comes from a charge that each hit leaves on the reference filter. The threshold then moves by
+  about 660 e- at tt.

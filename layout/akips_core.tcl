@@ -74,6 +74,7 @@ lappend peakdet_devices \
     {xcs2  mim  {w 11 l 11}      {store vss}} \
     {xcs3  mim  {w 11 l 11}      {store vss}} \
     {xcs4  mim  {w 11 l 11}      {store vss}} \
+    {xcs5  mim  {w 11 l 11}      {store vss}} \
     {xrs   nfet {w 1 l 0.15 nf 1} {store rst rsx vss}} \
     {xcc   pfet_hvt {w 0.63 l 0.35 nf 1} {store gate vdd vdd} 2} \
     {xcd   pfet_hvt {w 0.63 l 0.35 nf 1} {gate gate vdd vdd}} \
