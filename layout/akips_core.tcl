@@ -4,7 +4,8 @@ addpath $out/devices
 
 # DEVICE SIZES
 # One entry a device: instance, kit device, parameters, nets, copies.
-# Nets are drain gate source body for a MOS, top and bottom plate for a MIM, the two ends for a resistor.
+# Nets are drain gate source body for a MOS, top and bottom plate for a MIM, the two ends for a
+# resistor, and its body if it has one, which is drawn as an n-well tapped beside the far end.
 set holdcap_unit {w 11 l 11}
 
 # The control logic sits at the left end of the row and the bootstrap at the right, so that
@@ -17,9 +18,9 @@ set bootsw_devices {
     {xld2  nfet {w 0.42 l 10 nf 1}   {ld1 vddl ld2 vss}}
     {xld3  nfet {w 0.42 l 10 nf 1}   {ld2 vddl ld3 vss}}
     {xld4  nfet {w 0.42 l 10 nf 1}   {ld3 vddl vss vss}}
-    {xrin1 res  {w 0.35 l 8.75}      {trk trkm}}
+    {xrin1 res  {w 0.35 l 8.75}      {trk trkm trkm}}
     {xctrk mim  {w 4.5 l 4.5}        {trk vss}}
-    {xrin2 res  {w 0.35 l 8.75}      {trkm trki}}
+    {xrin2 res  {w 0.35 l 8.75}      {trkm trki trki}}
     {xcin  mim  {w 3.2 l 3.2}        {trki vddl}}
     {dnw {
         {xcl   nfet_lvt {w 0.84 l 0.15 nf 1} {trki vddl trkc trkc}}
@@ -327,6 +328,7 @@ proc well_class {entry} {
     switch -glob $kind {
         pfet* { return "$kind:[lindex $nets 3]" }
         nfet { return nfet }
+        res { return [expr {[llength $nets] > 2 ? "res_well" : "res"}] }
         default { return $kind }
     }
 }
@@ -335,6 +337,7 @@ proc gap_between {left right} {
     if {$left eq "dnw" || $right eq "dnw"} { return [i 5.0] }
     if {$left eq $right && [string match pfet* $left]} { return [i -0.04] }
     if {$left eq "nfet" && $right eq "nfet"} { return [i 0.8] }
+    if {$left eq "res_well" || $right eq "res_well"} { return [i 2.0] }
     return [i 1.4]
 }
 
@@ -396,6 +399,23 @@ proc draw_dnw {entries well_net x pins_name} {
     return [list [expr {$right + [i 0.4] - $x}] [expr {$ceiling + [i 0.4]}]]
 }
 
+# Body of a resistor: an n-well over the whole resistor, tapped right of its lower end. The tap
+# centre stands 1.4 um from the resistor's, because the rpm implant of a narrow resistor is
+# widened to 1.27 um and n+ diffusion must keep 0.525 um from it.
+proc resistor_well {x width height terminals} {
+    set margin [i 0.5]
+    set bottom_end [lindex [lsearch -inline -index 1 $terminals bottom] 3]
+    set tx [expr {$x + $width / 2 + [i 1.4]}]
+    set ty $bottom_end
+    set right [expr {$tx + [i 0.25] + [i 0.3]}]
+    paint_box nwell [expr {$x - $margin}] [expr {-$margin}] $right [expr {$height + $margin}]
+    paint_at nsd $tx $ty [i 0.5] [i 0.5]
+    paint_at nsc $tx $ty [i 0.17] [i 0.17]
+    paint_at li $tx $ty [i 0.33] [i 0.33]
+    paint_at mcon $tx $ty [i 0.17] [i 0.17]
+    return [list [list 2 bottom $tx $ty tap] [expr {$right - $x - $width}]]
+}
+
 proc add_gap {x gap} {
     global slots
     if {$gap >= [i 0.8]} { lappend slots [expr {$x + $gap / 2}] }
@@ -429,6 +449,11 @@ proc draw_row {cell devices} {
             set class [well_class $entry]
             if {$previous ne ""} { set x [add_gap $x [gap_between $previous $class]] }
             lassign [place $name $kind $params $x 0] width height terminals
+            if {$class eq "res_well"} {
+                lassign [resistor_well $x $width $height $terminals] tap extra
+                lappend terminals $tap
+                set width [expr {$width + $extra}]
+            }
             foreach t $terminals {
                 lassign $t index side tx ty style
                 set net [lindex $nets $index]
