@@ -20,7 +20,6 @@ xld4 ld3 vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122
 * clamp passes trki on only up to a threshold below vddl, with its body on its source. The
 * keeper then lifts trkc to vddl, so no logic gate sees what is left of the overshoot.
 xrin1 trk trkm trkm sky130_fd_pr__res_high_po w=0.35 l=8.75 $ about 10 kOhm, split so each half sees part of the edge
-xctrk trk vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, takes the kit buffer's opposite kick at the edge below the supply; drawn, the resistors' bodies sit on the substrate
 xrin2 trkm trki trki sky130_fd_pr__res_high_po w=0.35 l=8.75 $ about 10 kOhm
 xcin trki vddl sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, 0.4 ns with the resistors
 xcl trki vddl trkc trkc sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clamp, pulls trkc down against the keeper; low Vt so trkc reaches the inverter's threshold at a low vddl

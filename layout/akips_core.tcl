@@ -19,7 +19,6 @@ set bootsw_devices {
     {xld3  nfet {w 0.42 l 10 nf 1}   {ld2 vddl ld3 vss}}
     {xld4  nfet {w 0.42 l 10 nf 1}   {ld3 vddl vss vss}}
     {xrin1 res  {w 0.35 l 8.75}      {trk trkm trkm}}
-    {xctrk mim  {w 4.5 l 4.5}        {trk vss}}
     {xrin2 res  {w 0.35 l 8.75}      {trkm trki trki}}
     {xcin  mim  {w 3.2 l 3.2}        {trki vddl}}
     {dnw {
