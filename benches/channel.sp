@@ -6,7 +6,7 @@ Akips channel through a refresh and two 1.6 fC hits, run by the hold controller
 .model holdctl d_cosim simulation="ivlng" delay=12n sim_args=["$ROOT/build/cosim/akips_channel.vvp" "+ack_ns=1000"]
 
 * TIMING
-.param t1=6.1u t2=18.5u tstop=20u
+.param t1=6.4u t2=18.8u tstop=20.3u
 .csparam t1={t1}
 .csparam t2={t2}
 .csparam tstop={tstop}
@@ -94,8 +94,9 @@ meas tran t_settled when settle_error=0.24m cross=LAST from=$&t_sel1 to=$&final
 let settle = 1e9*(t_settled-t_sel1)
 
 * IDLE POWER
-let idle_start = t1 - 800e-9
-let idle_stop = t1 - 100e-9
+* Armed and idle, between the first arming and the refresh that comes before the first hit.
+let idle_start = 3e-6
+let idle_stop = 5e-6
 meas tran idd avg i(vdd) from=$&idle_start to=$&idle_stop
 let power = -1e6*idd*supply
 

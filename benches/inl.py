@@ -19,7 +19,7 @@ ABOVE_RANGE_FC = 32.0
 # later than LONGEST. A channel that never re-arms fails the run through its t_rearm measure.
 CYCLE = 20e-9
 FIRST_HIT = 1.0e-6
-AFTER_REFRESH = 6.2e-6
+AFTER_REFRESH = 6.5e-6
 ACK_NS = 200
 LONGEST = 60e-6
 

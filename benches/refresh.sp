@@ -18,15 +18,15 @@ xrsrc src in 0 sky130_fd_pr__res_high_po w=0.35 l=17.5
 
 * CONTROLS
 * The switch is open with the peak detector in reset until 1 us, as while rst_n is low, and then
-* closes with the reset held for six more cycles.
+* closes with the reset held for twelve more cycles.
 * The refresh period is cut from 256 cycles to 64 (1.28 us) so that ten refreshes fit in 15 us. That
 * leaves the inner supply less time to recover, so the drive change is an upper bound. Each refresh
-* opens the switch for three cycles and then closes it with the peak detector in reset for six.
+* opens the switch for three cycles and then closes it with the peak detector in reset for twelve.
 .param period=1.28u first=1.4u
 vtrk_src trk_src trk_reset pulse({vdd} 0 {first} 100p 100p {60n-100p} {period})
 vtrk_reset trk_reset 0 pwl(0 {-vdd} 1u {-vdd} 1.0001u 0)
-vrst_src rst_src rst_reset pulse(0 {vdd} {first+60n} 100p 100p {120n-100p} {period})
-vrst_reset rst_reset 0 pwl(0 {vdd} 1.12u {vdd} 1.1201u 0)
+vrst_src rst_src rst_reset pulse(0 {vdd} {first+60n} 100p 100p {240n-100p} {period})
+vrst_reset rst_reset 0 pwl(0 {vdd} 1.24u {vdd} 1.2401u 0)
 voff_src off_src 0 0
 xbtrk trk_src 0 0 vdd vdd trk sky130_fd_sc_hd__buf_2
 xbrst rst_src 0 0 vdd vdd pd_rst sky130_fd_sc_hd__buf_2
