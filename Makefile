@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012 -Wall
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cosim sequences channel test layout layout-png signoff check clean
+.PHONY: all cosim sequences channel crossings test layout layout-png signoff check clean
 
 all: cosim
 
@@ -27,6 +27,15 @@ sequences: $(COSIM)/akips_holdctl_tb.vvp
 # CHANNEL AT TYPICAL
 channel: cosim
 	signoff sim signoff/akips.toml channel --corner tt
+
+# CROSSED CORNERS
+# Outside CI: each block's shortest bench at the crossings, and the whole cycles at the two that
+# stress headroom and switch voltage most.
+CROSSINGS := ss_hv_hot,ff_lv_cold,ff_hv_cold,slow_cold_low,ss_lv_hot_low,ff_hv_hot_high
+
+crossings: cosim layout
+	signoff sim corners/crossings.toml preamp stability startup refresh carried trim --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/signoff/crossings_blocks
+	signoff sim corners/crossings.toml inl channel --corner slow_cold_low,ff_hv_cold -j $(JOBS) --out $(BUILD)/signoff/crossings_cycles
 
 # HOLD-PATH LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -188,7 +188,8 @@ Peak detector
   3. A one-to-two mirror with a 24 uA tail and 0.75 pF of storage: 62 deg on the schematic, and 33 deg
      once the first drawing added 32 fF to the charger gate and 80 fF to the storage.
   4. The charger gate's devices grouped in the layout (11.5 fF of wiring), a fourth storage unit and a
-     smaller charger (0.63 um): 47 deg at slow_cold with the extracted core, 62 to 77 deg elsewhere.
+     smaller charger (0.63 um): 47 deg at slow_cold with the extracted core, 62 to 77 deg elsewhere,
+  and with a fifth unit 52.6 deg (below).
 
 - A resistor of 300 kOhm from the charger gate to ``vdd`` gave 83 deg, but it cut the loop gain at
   small charger currents, and a 16 fC capture stopped 16 mV short.
@@ -198,10 +199,16 @@ Peak detector
   where its default dynamic stepping converged. Benches with static controls now keep the switch
   open, the stability bench gives the bootstrap nodes a starting guess, and the configurations set
   ``itl1`` and ``itl6`` only.
+- With a fifth storage unit the loop holds 48 deg at the cold slow crossing with low passives, where it
+  had 42.9 deg, and 52.6 deg at slow_cold.
 - With the extracted core, a 1.6 fC step was captured 3 mV short at fast_hot. The OTA's NMOS diode
   loads (W = 2 um) sat at 0.76 V, which left the lvt input pair 0.16 V of drain-source voltage at the
   low input level of fast_hot, so its gm dropped to about 40 uS. At W = 6 um the capture loss is
   1.8 mV and the carried step 94 % (no noise).
+- Open: in one of 20 mismatch samples at tt (``carried_mismatch``) the peak detector idles 10.3 mV above
+  its input and captures a 1.6 fC step 6.5 mV short, so the step is carried at 71 %; the other 19
+  read 89.7 to 96.8 %. The wider OTA loads above were the first attempt at the capture. The PMOS
+  output mirror of the OTA (2 um by 1 um) is the smallest matched pair left in it.
 
 Bootstrapped switch and hold capacitor
 --------------------------------------
@@ -226,9 +233,17 @@ Bootstrapped switch and hold capacitor
 - The first drawing put 54 fF on the boosted gate and 57 fF on the top plate, which cut the gate drive
   at tt from 1.38 V to 0.93 V. The bootstrap capacitor went from 0.2 to 0.5 pF and the bootstrap
   devices sit beside it (gate 21 fF, top plate 23 fF).
-- Drawn, the two input resistors take the substrate as their body, so ``trk``'s overshoot of the
-  kit buffer's edge appeared between ``xrin1`` and ``vss``: 2.05 V at fast_hot. A 40 fF capacitor on
-  ``trk`` cut it to 2.00 V.
+- Drawn, the two input resistors took the substrate as their body, so ``trk``'s overshoot of the kit
+  buffer's edge appeared between ``xrin1`` and ``vss``: 2.05 V at fast_hot. A 40 fF capacitor on
+  ``trk`` cut the overshoot to 2.00 V but then carried the same pair itself. Each input resistor now
+  lies over its own n-well tapped on its far end, as in the schematic, the capacitor is gone, and the
+  worst pair of the switch is 1.917 V at fast_hot (gate to top plate).
+- The refresh closes the switch onto a bottom plate still held at ``vss`` for the length of the delay
+  stage, which pulls the storage towards ``vss`` (down to 0.07 V at slow_cold with the 0.5 pF
+  capacitor), and the peak detector in reset needed about 200 ns to bring it back. With six clearing
+  cycles the channel armed while the storage was still rising, and the ``channel`` bench, whose hit
+  came 100 ns after the refresh, read 107 % at slow_cold. The controller now clears for twelve cycles,
+  and the bench's hit comes after the refresh has ended.
 - Magic drops a resistor's implant when it writes the same subcell into a second GDS, and the resistor
   then extracts as a generic poly resistor. The layout script writes each GDS flat.
 
@@ -278,8 +293,12 @@ Controller and benches
   where the train's mean current leaves it, runs 60 hits, starts a second run with the reference at
   the mean of the output that its filter saw in the first, and prints how far the reference still
   moves.
-- In the hit train the output's baseline between hits sits 10 mV low at 59 kHz of 16 fC hits, which
-  is the coupling capacitor passing the train's mean current through the feedback resistor. The
-  reference follows it to within about 0.5 mV from the tails below the threshold, and a further
-  1 mV comes from a charge that each hit leaves on the reference filter. The threshold then moves by
-  about 660 e- at tt.
+- In the hit train the output's baseline between hits sits 10.2 mV low at 58.8 kHz of 16 fC hits,
+  which is the coupling capacitor passing the train's mean current through the feedback resistor. The
+  mean of the output that the reference filter sees lies 0.5 mV above that baseline (the tails below
+  the threshold), but the reference settles higher still and was rising 47 e- over the last ten
+  periods, so each hit also leaves a charge on the reference. The threshold then moves by 664 e- at tt
+  against the 200 e- of the project's row. First attempt: the filter switch was ruled out as the path of
+  the 3 mV kick on the reference (holding it open leaves the kick unchanged); the candidates left are
+  the charge that the node between the switch and the resistor holds while the discriminator is high,
+  and the input pair's common source. This is open.

@@ -37,8 +37,8 @@ First review
      - The bootstrap capacitor is never charged while the switch idles closed, so the first hold after
        power-up has an unknown gate drive.
      - serious
-     - The switch is open during ``rst_n`` and two cycles after, and every 256 idle cycles a refresh
-       opens it for two cycles.
+     - The switch is open during ``rst_n`` and a few cycles after, and every 256 idle cycles a refresh
+       opens it (three cycles since the review of the first cut).
      - every bench starts from ``rst_n``; ``channel`` idles through a refresh; ``inl`` prints
        ``switch_vgs_v``
    * - R4
@@ -125,24 +125,25 @@ Second review
        a reference taken from it moves the threshold at high hit rates.
      - serious
      - The reference filters the preamplifier output, disconnected while the discriminator is high.
-     - a settled hit-train bench (pending)
+     - ``hit_rate_threshold`` and ``hit_rate_step`` rows (the threshold row is missed and listed)
    * - S4
      - INL is judged on the schematic core, while the specification asks for the extracted one.
      - serious
-     - ``inl`` will use the extracted core once it is drawn. Until then the row stays pending.
-     - ``inl`` row (pending for the extracted core)
+     - ``inl`` simulates the drawn core, extracted with capacitance.
+     - ``inl`` row on the extracted core
    * - S5
      - The channel re-arms on the previous hit's tail, and recovery from full scale is never checked.
      - serious
      - The controller waits for the discriminator to stay low for ``QUIET`` cycles before it resets.
-     - ``rearm_after_full_scale`` row from ``inl`` (pending, -0.26 % at tt)
+     - ``rearm_after_full_scale`` row from ``inl`` (the undershoot came from the sensor model's
+       restore path, see the design notes)
    * - S6
      - Reset and refresh open the switch while the storage resets, so the hold capacitor keeps old charge.
      - serious
      - After the bootstrap capacitor recharges, the switch closes with the peak detector still in reset
        for ``CLEAR`` cycles, after ``rst_n`` and in every refresh.
-     - ``reset_during_hold`` row from ``inl`` (pending: the hold capacitor is cleared, but the
-       discriminator reference keeps the tail after ``rst_n``)
+     - ``reset_during_hold`` row from ``inl``; the reference bypass now acts only while the
+       discriminator is low
 
 Review of the first cut
 -----------------------
