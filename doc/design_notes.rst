@@ -168,7 +168,7 @@ Preamplifier
   about 0.6 pF on each side. The first attempt raised the input to 126 uA and met 6.15 ns at every
   corner, but took the channel to 452 uW with the new peak detector. The peak detector's input filter
   resistor then went from 10 to 30 kOhm, which takes its 0.2 pF off the output, and the input device
-  went back to 106 uA on 22 fingers. The rise time is 4.6 to 5.1 ns over the four corners.
+  went back to 106 uA on 22 fingers. The rise time is 4.5 to 5.3 ns over the four corners.
 - The feedback bias mirror and the replica input were enlarged for matching (10 um2 a mirror device,
   four replica fingers). Note that the replica's four fingers are one instance with ``m``, which draws
   one mismatch, so the simulated spread of the decay did not change: the mismatch run sees the

@@ -167,7 +167,7 @@ Measured in the `signoff run` above, on 8 cores (seconds a run under full load):
 | bench | runs | seconds a run | CPU minutes |
 |---|---|---|---|
 | `trim` | 4 corners x 20 samples | 19 to 49 | 40 |
-| `inl` | 4 corners, 12 whole hit cycles each | 466 to 489 | 32 |
+| `inl` | 4 corners, 14 whole-cycle runs each | 466 to 489 | 32 |
 | `channel` | 4 | 122 to 129 | 8 |
 | `refresh` | 2 | 176 | 6 |
 | `carried`, `decay` | 20 samples each at tt | 10 to 19 | 9 |
