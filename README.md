@@ -182,6 +182,12 @@ The `akips` run took 16 minutes of wall time and about 115 CPU minutes with its 
 machine needs about an hour for all three configurations. The benches with the controller take a 10 ns
 step with a 12 ns controller delay, which halved `inl` against the first cut.
 
+The whole CI (`.ci/run` in a fresh clone with an empty `HOME`, faults included) took 31 minutes of wall
+time and 165 CPU minutes on the same 8 cores and ended with `SIGNOFF OPEN` for `akips` (every failed item
+is in `signoff/pending`) and `SIGNOFF PASS` for `akips_core` and `akips_crossing`. That is over the
+30-minute aim, because `make signoff` runs the three configurations one after the other and puts
+`akips_crossing`'s 7.5 minutes after the `akips` run.
+
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the run that covers it.
