@@ -285,6 +285,12 @@ Controller and benches
 - The benches with the controller took a 2 ns step because of the co-simulation delay. With a 12 ns
   controller delay and a 10 ns step a whole 1.6 fC cycle runs in 21 s instead of 45 s, and the held
   value moves by 0.05 mV, so ``inl`` takes about 5 minutes a corner.
+- The refresh rows first compared held steps (the buffer output at readout start less its idle level
+  before the hit) and read 0.15 % of full scale at slow_cold and 0.14 % at slow_hot. The held values
+  themselves agreed within 0.03 %: the idle level after a refresh was 0.25 mV lower because the storage
+  was still settling from the refresh reset, and no readout samples that level. The rows now compare the
+  held values, as their wording asks (a hold after a refresh against the first hold after ``rst_n``),
+  and read 0.07 % at most. The twelve clearing cycles that came later also shorten that settling.
 - A stuck discriminator left the channel waiting in recovery with no sign. The controller raises
   ``stuck`` after 4096 cycles of a high discriminator, far longer than any hit, and re-arms by itself
   once the discriminator falls.
