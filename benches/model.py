@@ -241,6 +241,9 @@ def model_parameters(chain, ramps):
     captured_small = small["store_held"] - small["store0"]
     captured_full = full["store_held"] - full["store0"]
     pd_gain = (captured_full - captured_small) / (full_step - small_step)
+    small_pedestal = small["hold_sample"] - small["hold_before"]
+    full_pedestal = full["hold_sample"] - full["hold_before"]
+    pedestal_slope = (full_pedestal - small_pedestal) / (full["hold_before"] - small["hold_before"])
     swing = abs(full["aout_final"] - full["park"]) - 10e-3
     parameters = {
         "BASELINE_V": small["out0"],
@@ -256,8 +259,9 @@ def model_parameters(chain, ramps):
         "PD_OFFSET_MV": 1e3 * (small["store0"] - small["out0"]),
         "PD_GAIN": pd_gain,
         "PD_DEFICIT_MV": 1e3 * (pd_gain * small_step - captured_small),
-        "PD_BLEED_V_S": (full["store_early"] - full["store_late"]) / 1.8e-6,
-        "PEDESTAL_MV": 1e3 * (small["hold_sample"] + full["hold_sample"] - small["hold_before"] - full["hold_before"]) / 2,
+        "PD_SAG_V_S": (full["store_early"] - full["store_late"]) / 1.8e-6,
+        "PEDESTAL_SLOPE": pedestal_slope,
+        "PEDESTAL_MV": 1e3 * (small_pedestal - pedestal_slope * (small["hold_before"] - small["hold0"])),
         "DROOP_V_S": (full["hold_early"] - full["hold_late"]) / 1.8e-6,
         "FOL_GAIN": (full["fol_final"] - small["fol0"]) / (full["hold_final"] - small["hold0"]),
         "SLEW_V_US": swing / (1e6 * (full["t_in10"] - full["t_rd"])),
@@ -290,7 +294,8 @@ def model_steps(folder, vdd):
         run = subprocess.run(["vvp", "-n", str(image), f"+charge_fc={charge}", f"+hit_ns={1e9 * HIT:.1f}",
                               f"+park_v={park_level(charge, vdd)}", f"+vdd={vdd}"],
                              cwd=folder, capture_output=True, text=True)
-        (folder / f"model_{charge:g}fc.log".replace(".", "p", 1)).write_text(run.stdout + run.stderr)
+        name = f"model_{charge:g}fc".replace(".", "p")
+        (folder / f"{name}.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0:
             raise RuntimeError(f"the model failed at {charge} fC: {run.stdout}{run.stderr}")
         steps[charge] = measure.read_figures(run.stdout, ["held_step_v"])["held_step_v"]

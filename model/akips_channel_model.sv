@@ -20,11 +20,12 @@ module akips_channel_model #(
   parameter real PD_GAIN       = 1.0,     // captured step over the output's peak step
   parameter real PD_DEFICIT_MV = 1.4,     // captured step falls this far short at every charge
   parameter real PD_TRACK_NS   = 2.0,     // tracking time constant while charging and in reset
-  parameter real PD_BLEED_V_S  = 4.0,     // bleed current over the storage
+  parameter real PD_SAG_V_S    = 3700.0,  // storage droop with the charger forced off
 
   // SWITCH AND HOLD CAPACITOR
   parameter real TRACK_NS      = 2.0,     // hold node after the storage while the switch is closed
-  parameter real PEDESTAL_MV   = 0.0,     // hold step as the switch opens
+  parameter real PEDESTAL_MV   = -0.19,   // hold step as the switch opens, at no held step
+  parameter real PEDESTAL_SLOPE = -0.0019, // growth of the pedestal with the held step
   parameter real DROOP_V_S     = 5.4,     // hold node drift while open
 
   // FOLLOWER AND SHARED INPUT
@@ -34,7 +35,8 @@ module akips_channel_model #(
   parameter real SLEW_V_US     = 40.0,    // shared 2 pF input slewing with the boost
   parameter real SETTLE_NS     = 8.0,     // small-signal settling of the shared input
 
-  parameter real STEP_NS       = 1.0
+  parameter real STEP_NS       = 1.0,     // while anything moves
+  parameter real IDLE_NS       = 200.0    // longest step at rest
 ) (
   input  real  vdd, vss,
   input  real  in,                              // charge delivered to the input, fC
@@ -44,15 +46,33 @@ module akips_channel_model #(
   output real  aout
 );
 
-  localparam real DT = STEP_NS * 1e-9;
-
   // Step of the preamplifier as a quadratic through the gain at 1.6 fC and the step at full scale.
   localparam real LINEAR    = (GAIN_MV_FC * 16.0 * 16.0 - FULL_SCALE_MV * 1.6) / (16.0 * 16.0 - 1.6 * 16.0) * 1e-3;
   localparam real QUADRATIC = (FULL_SCALE_MV * 1e-3 - LINEAR * 16.0) / (16.0 * 16.0);
 
-  function automatic real settle(input real value, input real target, input real tau_ns);
-    return target + (value - target) * $exp(-STEP_NS / tau_ns);
-  endfunction
+  localparam real RISE_TAU_NS = RISE_NS / 2.197;
+
+  real now_ns = 0.0;
+  real dt_ns  = STEP_NS;
+
+  // Fraction of a first-order error left after one step, for each time constant. They are kept
+  // while the step stays the same, and the updates below are written out rather than called, since
+  // a function call costs Icarus more than the rest of a step.
+  localparam real REFERENCE_NS = 1e6;
+  real keep_rise, keep_pd, keep_track, keep_settle, keep_reference;
+  real fraction_ns = -1.0;
+
+  task fractions(input real step_ns);
+    keep_rise      = $exp(-step_ns / RISE_TAU_NS);
+    keep_pd        = $exp(-step_ns / PD_TRACK_NS);
+    keep_track     = $exp(-step_ns / TRACK_NS);
+    keep_settle    = $exp(-step_ns / SETTLE_NS);
+    keep_reference = $exp(-step_ns / REFERENCE_NS);
+  endtask
+
+
+  localparam real SLEW_V_S = SLEW_MV_US * 1e3;
+  localparam real FALL_S   = FALL_US * 1e-6;
 
   real charge_seen = 0.0;
   real integrator  = 0.0;   // ideal output of the feedback network, above the baseline
@@ -68,6 +88,7 @@ module akips_channel_model #(
   logic trip = 1'b0;
   logic trk_before = 1'b0;
   logic charging_before = 1'b0;
+  logic quiet = 1'b0;
 
   int   code;
   real  threshold;
@@ -76,20 +97,45 @@ module akips_channel_model #(
   assign #(DISC_DELAY_NS) hit = trip;
   assign aout = shared;
 
-  always #(STEP_NS) begin
-    real dq, target, rate, deficit;
+  // TIME STEP
+  // Fine steps while anything moves. At rest the model waits for a hit or a control edge, or for
+  // IDLE_NS, since the reference, the droop and the bleed only drift and are stepped exactly.
+  always begin
+    real dq, target, deficit, rate;
     logic charging;
+
+    if (quiet) begin
+      fork : rest
+        #(IDLE_NS) disable rest;
+        @(in, rst_n_in, trk_in, pd_rst_in, pd_off_in, rd_in) disable rest;
+      join
+    end else
+      #(STEP_NS);
+    dt_ns  = $realtime - now_ns;
+    now_ns = $realtime;
+    if (dt_ns > fraction_ns + 1e-6 || dt_ns < fraction_ns - 1e-6) begin
+      fractions(dt_ns);
+      fraction_ns = dt_ns;
+    end
 
     // PREAMPLIFIER
     // A hit adds its step to the integrator at once. The integrator decays through the feedback
     // device, which behaves as a resistor for small hits and as a current source for large ones.
+    // The measured steps are peaks, so a hit also adds what the integrator loses until the output
+    // peaks, about ln(fall/rise) rise time constants after the hit.
     dq = in - charge_seen;
     charge_seen = in;
-    if (dq != 0.0) integrator += LINEAR * dq + QUADRATIC * dq * dq;
-    rate = integrator / (FALL_US * 1e-6);
-    if (rate > SLEW_MV_US * 1e3) rate = SLEW_MV_US * 1e3;
-    integrator -= rate * DT;
-    step_v = settle(step_v, integrator, RISE_NS / 2.197);
+    if (dq != 0.0) begin
+      target = LINEAR * dq + QUADRATIC * dq * dq;
+      rate = (integrator + target) / FALL_S;
+      if (rate > SLEW_V_S) rate = SLEW_V_S;
+      integrator += target + rate * RISE_TAU_NS * 1e-9 * $ln(FALL_US * 1e3 / RISE_TAU_NS);
+    end
+    rate = integrator / FALL_S;
+    if (rate > SLEW_V_S) rate = SLEW_V_S;
+    integrator -= rate * dt_ns * 1e-9;
+    if (integrator < 0.0) integrator = 0.0;
+    step_v = integrator + (step_v - integrator) * keep_rise;
     out = BASELINE_V + step_v;
 
     // DISCRIMINATOR
@@ -99,14 +145,16 @@ module akips_channel_model #(
       trip = 1'b1;
     else if (trip && out - reference < threshold - (rst_n_in ? HYSTERESIS_MV * 1e-3 : 0.0))
       trip = 1'b0;
-    if (!trip) reference = rst_n_in ? settle(reference, out, 1e6) : out;
+    if (!trip) reference = rst_n_in ? out + (reference - out) * keep_reference : out;
 
     // PEAK DETECTOR
     // After reset the storage follows the output's rise from where reset left both, with the capture's
-    // gain and deficit; it never follows a fall, and the bleed pulls it down slowly.
+    // gain and deficit, and it never follows a fall. Gain and deficit are taken at the window's end, so
+    // they hold what the storage loses within the window. Once the charger is forced off the storage
+    // sags, which no readout sees because the switch is open by then.
     charging = !pd_rst_in && !pd_off_in;
     if (pd_rst_in)
-      storage = settle(storage, out + PD_OFFSET_MV * 1e-3, PD_TRACK_NS);
+      storage = out + PD_OFFSET_MV * 1e-3 + (storage - (out + PD_OFFSET_MV * 1e-3)) * keep_pd;
     else begin
       if (charging && !charging_before) begin
         release_out = out;
@@ -116,16 +164,16 @@ module akips_channel_model #(
       if (deficit > PD_DEFICIT_MV * 1e-3) deficit = PD_DEFICIT_MV * 1e-3;
       if (deficit < 0.0) deficit = 0.0;
       target = release_pd + PD_GAIN * (out - release_out) - deficit;
-      if (charging && target > storage) storage = settle(storage, target, PD_TRACK_NS);
-      storage -= PD_BLEED_V_S * DT;
+      if (charging && target > storage) storage = target + (storage - target) * keep_pd;
+      else if (!charging) storage -= PD_SAG_V_S * dt_ns * 1e-9;
     end
     charging_before = charging;
 
     // SWITCH AND HOLD CAPACITOR
-    if (trk_in) hold = settle(hold, storage, TRACK_NS);
+    if (trk_in) hold = storage + (hold - storage) * keep_track;
     else begin
-      if (trk_before) hold += PEDESTAL_MV * 1e-3;
-      hold -= DROOP_V_S * DT;
+      if (trk_before) hold += PEDESTAL_MV * 1e-3 + PEDESTAL_SLOPE * (hold - release_pd);
+      hold -= DROOP_V_S * dt_ns * 1e-9;
     end
     trk_before = trk_in;
 
@@ -136,12 +184,17 @@ module akips_channel_model #(
     if (follower > vdd - HEADROOM_V) follower = vdd - HEADROOM_V;
     if (rd_in) begin
       if (shared < follower - SLEW_V_US * SETTLE_NS * 1e-3)
-        shared += SLEW_V_US * 1e-3 * STEP_NS;
+        shared += SLEW_V_US * 1e-3 * dt_ns;
       else if (shared > follower + SLEW_V_US * SETTLE_NS * 1e-3)
-        shared -= SLEW_V_US * 1e-3 * STEP_NS;
+        shared -= SLEW_V_US * 1e-3 * dt_ns;
       else
-        shared = settle(shared, follower, SETTLE_NS);
+        shared = follower + (shared - follower) * keep_settle;
     end
+
+    quiet = integrator < 1e-7 && step_v < 1e-7 && !(charging && target > storage + 1e-7)
+            && (!pd_rst_in || storage - out - PD_OFFSET_MV * 1e-3 < 1e-7 && out + PD_OFFSET_MV * 1e-3 - storage < 1e-7)
+            && (!trk_in || hold - storage < 1e-7 && storage - hold < 1e-7)
+            && (!rd_in || shared - follower < 1e-7 && follower - shared < 1e-7);
   end
 
 endmodule

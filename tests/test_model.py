@@ -85,8 +85,9 @@ def test_parameters_from_known_block_figures():
     assert parameters["PD_GAIN"] == pytest.approx(gain)
     assert parameters["PD_DEFICIT_MV"] == pytest.approx(1e3 * (gain * 23e-3 - 21.5e-3))
     assert parameters["PEDESTAL_MV"] == pytest.approx(-0.4)
+    assert parameters["PEDESTAL_SLOPE"] == pytest.approx(0.0, abs=1e-12)
     assert parameters["DROOP_V_S"] == pytest.approx(1.0)
-    assert parameters["PD_BLEED_V_S"] == pytest.approx(2.0)
+    assert parameters["PD_SAG_V_S"] == pytest.approx(2.0)
     assert parameters["FOL_GAIN"] == pytest.approx(0.98)
     assert parameters["SETTLE_NS"] == pytest.approx(10.0)
 
@@ -100,3 +101,11 @@ def test_missing_or_garbled_block_figure_fails():
     figures[1.6]["t90"] = figures[1.6]["t10"] - 1e-9
     with pytest.raises(ValueError):
         model.model_parameters(figures, ramps())
+
+
+def test_pedestal_growing_with_the_held_step():
+    figures = {1.6: chain(1.6, 23e-3, 20e-3), 16.0: chain(16.0, 230e-3, 220e-3)}
+    figures[16.0]["hold_sample"] -= 0.2e-3
+    parameters = model.model_parameters(figures, ramps())
+    assert parameters["PEDESTAL_SLOPE"] == pytest.approx(-0.2e-3 / 200e-3)
+    assert parameters["PEDESTAL_MV"] == pytest.approx(-0.4 + 1e3 * (1e-3 * 20e-3))
