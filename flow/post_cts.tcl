@@ -1,0 +1,8 @@
+# PORT DELAYS FROM THE TREE
+set ::clock_tree_built 1
+read_sdc $::env(AKIPS_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
