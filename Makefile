@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012 -Wall
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cosim sequences channel crossings test layout layout-png signoff check clean
+.PHONY: all cosim sequences channel crossings model-records test layout layout-png signoff check clean
 
 all: cosim
 
@@ -37,6 +37,12 @@ crossings: cosim layout
 	signoff sim corners/crossings.toml preamp stability startup refresh carried trim --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/signoff/crossings_blocks
 	signoff sim corners/crossings.toml inl channel --corner slow_cold_low,ff_hv_cold -j $(JOBS) --out $(BUILD)/signoff/crossings_cycles
 
+# MODEL RECORDS
+# Outside CI: linearity over 100 charges, hit arrival against the clock, dead time and hit trains, run on
+# the model with its default parameters.
+model-records:
+	python3 model/records.py --report doc/model_records.rst
+
 # HOLD-PATH LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -53,10 +59,19 @@ test:
 	python3 -m pytest -q tests
 
 # SIGN-OFF
-# Every configuration runs whole, and the open items are printed whatever the verdict.
+# Every configuration runs whole, all at once, since the smaller ones would otherwise wait for the
+# longest. Each log is printed when all are done, and the open items whatever the verdict.
 signoff: cosim layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config -j $(JOBS) || status=1; \
+	@mkdir -p $(BUILD)/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config -j $(JOBS) > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status) & \
+	done; \
+	wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "== signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
+	  [ "$$(cat $(BUILD)/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

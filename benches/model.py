@@ -286,7 +286,7 @@ def write_parameters(path, parameters):
 def model_steps(folder, vdd):
     image = folder / "model_hit.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "akips_model_hit", "-o", str(image)]
-                           + [str(ROOT / path) for path in RTL], capture_output=True, text=True)
+                           + [str(ROOT / path) for path in RTL], cwd=folder, capture_output=True, text=True)
     if build.returncode != 0:
         raise RuntimeError(f"iverilog failed on the model: {build.stdout}{build.stderr}")
     steps = {}
@@ -358,6 +358,7 @@ def main():
     print(f"threshold_mv = {parameters['THRESHOLD_MV']:.4f}")
     print(f"hysteresis_mv = {parameters['HYSTERESIS_MV']:.4f}")
     print(f"pd_deficit_mv = {parameters['PD_DEFICIT_MV']:.4f}")
+    print(f"follower_gain = {parameters['FOL_GAIN']:.5f}")
 
 
 if __name__ == "__main__":

@@ -60,12 +60,16 @@ module akips_model_hit;
     @(posedge sample);
     $display("held_step_v = %.6f", aout - follower_idle);
     $display("follower_idle_v = %.6f", follower_idle);
+    if ($test$plusargs("rearm")) begin
+      @(negedge busy);
+      $display("dead_time_us = %.4f", ($realtime - hit_ns) * 1e-3);
+    end
     $finish;
   end
 
   initial begin
-    #(hit_ns + 20000.0);
-    $display("akips_model_hit: no readout within 20 us of the hit");
+    #(hit_ns + 60000.0);
+    $display("akips_model_hit: no readout or re-arm within 60 us of the hit");
     $fatal(1);
   end
 

@@ -26,7 +26,9 @@ module akips_model_train;
 
   initial #200 rst_n = 1'b1;
 
-  akips_channel_model channel (
+  akips_channel_model #(
+`include "model_parameters.svh"
+  ) channel (
     .vdd (vdd), .vss (vss), .in (in),
     .thr5 (1'b1), .thr4 (1'b0), .thr3 (1'b0), .thr2 (1'b0), .thr1 (1'b0), .thr0 (1'b0),
     .rst_n_in (rst_n), .trk_in (trk), .pd_rst_in (pd_rst), .pd_off_in (pd_off), .rd_in (rd),
