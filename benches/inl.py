@@ -240,6 +240,8 @@ def main():
     print(f"follower_high_v = {top['aout1']:.4f}")
     print(f"follower_headroom_v = {vdd - top['aout1']:.4f}")
     print(f"# worst switch stress {worst[0]:.3f} V in {worst[1]} across {worst[2]} at {vdd} V")
+    for charge, step in zip(CHARGES_FC, steps):
+        print(f"# held step at {charge:g} fC: {1e3 * step:.4f} mV")
 
 
 if __name__ == "__main__":

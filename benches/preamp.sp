@@ -34,6 +34,8 @@ let leak = @i.xsensor.ileak[current]
 set sqrnoise
 noise v(xch.out) iref dec 20 1k 1g
 let vnoise = sqrt(onoise_total)
+set wr_vecnames
+wrdata noise_spectrum.txt noise1.onoise_spectrum
 
 * HIT
 save xch.out
