@@ -42,13 +42,15 @@ xoff gate offb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 
 * RESET SINK
 * Part of the sink's current is fed forward to the charger gate, so the OTA stays in its linear
-* range in reset. The feed-forward is 1.6 uA, below the 2 uA that the five-to-one charger would
-* need, so store leaves reset a little below the loop's idle point and the loop lifts it there
-* during the cycle after release. Left above it, store would come down only at the bleed's rate.
+* range in reset. The feed-forward is 3 uA, 2 uA below the 5 uA that the two-to-one charger needs,
+* so store leaves reset below the loop's idle point and the loop lifts it there in the cycles after
+* release. Left above it, store would come down only at the bleed's rate, and a hit would be
+* captured short by the excess. With a margin of 1 uA the charger's and the sink's mismatch
+* crossed it in one of 20 samples.
 xrs store rst rsx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xrsk rsx nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA, 1.5 pF full scale in under 40 ns
 xrf gate rst rfx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, long because its leakage is multiplied by five in the charger
-xrfk rfx nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA feed-forward
+xrfk rfx nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA feed-forward
 
 * BLEED
 * A constant draw of a few nA gives the loop a defined idle point, with the charger carrying it.

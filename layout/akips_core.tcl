@@ -82,7 +82,7 @@ lappend peakdet_devices \
     {xoff  pfet {w 1 l 0.15 nf 1} {gate offb vdd vdd}} \
     {xn2o  nfet {w 6 l 1 nf 1}   {gate d2 vss vss}} \
     {xrf   nfet {w 0.42 l 1 nf 1} {gate rst rfx vss}} \
-    {xrfk  nfet {w 8 l 2 nf 1}   {rfx nref vss vss}} \
+    {xrfk  nfet {w 6 l 2 nf 1}   {rfx nref vss vss}} \
     {xn1o  nfet {w 6 l 1 nf 1}   {m1 d1 vss vss}} \
     {xn1   nfet {w 6 l 1 nf 1}   {d1 d1 vss vss}} \
     {xn2   nfet {w 6 l 1 nf 1}   {d2 d2 vss vss}} \
