@@ -92,7 +92,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "model_records"))
     parser.add_argument("--report", help="reStructuredText file to write the results to")
     arguments = parser.parse_args()
-    folder = Path(arguments.out)
+    folder = Path(arguments.out).resolve()
     single = build(folder, "akips_model_hit", arguments.parameters)
     train = build(folder, "akips_model_train", arguments.parameters)
 
