@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012 -Wall
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cosim sequences channel crossings model-records test layout layout-png signoff check clean
+.PHONY: all cosim sequences channel crossings curves datasheet model-records test layout layout-png signoff check clean
 
 all: cosim
 
@@ -36,6 +36,15 @@ CROSSINGS := ss_hv_hot,ff_lv_cold,ff_hv_cold,slow_cold_low,ss_lv_hot_low,ff_hv_h
 crossings: cosim layout
 	signoff sim corners/crossings.toml preamp stability startup refresh carried trim --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/signoff/crossings_blocks
 	signoff sim corners/crossings.toml inl channel --corner slow_cold_low,ff_hv_cold -j $(JOBS) --out $(BUILD)/signoff/crossings_cycles
+
+# DATASHEET
+# Outside CI: the threshold against the code at the four corners, then the curves and the results
+# table from the last signoff run of the channel.
+curves: cosim
+	signoff sim corners/curves.toml dac --corner tt,slow_cold,slow_hot,fast_hot -j $(JOBS) --out $(BUILD)/signoff/curves
+
+datasheet: curves layout-png
+	python3 doc/plots.py --run $(BUILD)/signoff/akips --curves $(BUILD)/signoff/curves
 
 # MODEL RECORDS
 # Outside CI: linearity over 100 charges, hit arrival against the clock, dead time and hit trains, run on

@@ -17,6 +17,9 @@ vthr2 thr2 0 0
 vthr1 thr1 0 0
 vthr0 thr0 0 0
 
+* Below code 16 the trip point falls under the hysteresis and the discriminator latches at rest, which
+* the trim never selects, so the sweep starts there.
+
 * INPUT RAMP
 * About 1 mV/us at the preamplifier output, so the discriminator's delay adds under 0.05 mV and the
 * reference filter (about 1 ms) moves by less. The ramp reaches about 40 mV for code 63.
@@ -32,7 +35,7 @@ cadc aout 0 2p
 .control
 set num_threads=1
 save v(xch.out) v(xch.xdisc.ref) v(hit)
-foreach code 0 8 16 24 32 40 48 56 63
+foreach code 16 24 32 40 48 56 63
   let rest = $code
   foreach bit 5 4 3 2 1 0
     let weight = 2^$bit
@@ -46,7 +49,7 @@ foreach code 0 8 16 24 32 40 48 56 63
   meas tran t_rise when v(hit)=0.9 rise=1 from=1u
   meas tran trip find overdrive at=$&t_rise
   let trip_mv = 1e3*trip
-  echo "trip_code$code""_mv = $&trip_mv"
+  echo "trip_mv_code$code = $&trip_mv"
   unlet t_rise trip trip_mv overdrive
   destroy all
 end

@@ -119,8 +119,8 @@ def plot_dac(run, curves_run, out):
     for corner in CORNERS:
         gain = figures(run / "spec" / "preamp" / corner / "run.log")["gain_mv_fc"]
         found = figures(curves_run / "spec" / "dac" / corner / "run.log")
-        points = sorted((int(name[len("trip_code"):-len("_mv")]), value) for name, value in found.items()
-                        if name.startswith("trip_code"))
+        points = sorted((int(name[len("trip_mv_code"):]), value) for name, value in found.items()
+                        if name.startswith("trip_mv_code"))
         axis.plot([code for code, _ in points], [value / gain / ELECTRON_FC for _, value in points], "o-",
                   markersize=3, label=corner)
     axis.axhline(3000, color="gray", linewidth=0.8)
