@@ -64,3 +64,5 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+include tb/logic.mk
