@@ -2,8 +2,9 @@ Hold controller
 ===============
 
 ``akips_holdctl`` sequences one channel from the discriminator edge to the readout of the held peak. It
-runs from the 50 MHz system clock, and every control line that reaches the analog blocks leaves a
-flip-flop. ``rst_n``, ``disc`` and ``ack`` are asynchronous. ``disc`` and ``ack`` pass two flip-flops each,
+runs from the 50 MHz system clock. ``trk``, ``pd_rst``, ``pd_off``, ``valid``, ``busy``, ``timeout`` and
+``stuck`` leave flip-flops, while ``rd`` and ``boost`` are ``sel`` gated by registered state.
+``rst_n``, ``disc`` and ``ack`` are asynchronous. ``disc`` and ``ack`` pass two flip-flops each,
 and the sequence acts on the level of the second one and on its rising edge, so an edge first sampled by
 rising clock edge *k* moves the sequence at edge *k* + 2. ``rst_n`` resets every flip-flop at once and is
 released through a two-flip-flop synchroniser. ``sel`` is taken to be synchronous to the clock.
@@ -36,9 +37,10 @@ States
 The reset sequence (opening, clearing, release, checking) follows ``rst_n``, every refresh and every
 recovery alike. The switch first stays open while its bootstrap capacitor recharges, then closes while
 the peak detector is still in reset, so the hold capacitor is cleared to the baseline together with the
-storage. For one cycle after the reset the charger is held off, so the storage does not catch the
-release kick. The channel re-arms only if the discriminator then stays low for three cycles, because an
-edge during the reset would leave a stale peak.
+storage. In the release cycle the peak detector leaves reset with its charger still off, and it
+tracks from the next cycle on. The channel re-arms only if the synchronised discriminator is low in all
+three checking cycles, because an edge during the reset would leave a stale peak. Otherwise it goes on
+to the recovery wait.
 
 ========== ================================== ======= ========== ========== ========= ========
 State      Length in clock cycles             ``trk`` ``pd_rst`` ``pd_off`` ``valid`` ``busy``
@@ -103,8 +105,8 @@ which it leaves the synchroniser (the cycle after clock edge *k* + 1):
 
 Judged at the edge's arrival instead, a hit that arrives while ``busy`` is low is always held. A hit that
 arrives while ``busy`` is high is lost, except in the first warning cycle and in the last two checking
-cycles, where it is held. A system that pairs each timestamp with a held value must therefore read
-``busy`` two cycles after the edge.
+cycles, where it is held. A system that pairs each timestamp with a held value must therefore judge an
+edge by ``busy`` as it stands after the second rising clock edge that follows it.
 
 Flags
 -----
