@@ -88,3 +88,5 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+include tb/logic.mk
