@@ -230,9 +230,9 @@ module akips_holdctl #(
   logic [BOOST-1:0] sel_seen;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)       sel_seen <= '0;
-    else if (!holding) sel_seen <= '0;
-    else              sel_seen <= {sel_seen[BOOST-2:0], sel};
+    if (!rst_n)                sel_seen <= '0;
+    else if (!holding || !sel) sel_seen <= '0;
+    else                       sel_seen <= {sel_seen[BOOST-2:0], 1'b1};
 
   assign rd    = sel & holding;
   assign boost = rd & ~sel_seen[BOOST-1];
