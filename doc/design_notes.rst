@@ -205,10 +205,18 @@ Peak detector
   loads (W = 2 um) sat at 0.76 V, which left the lvt input pair 0.16 V of drain-source voltage at the
   low input level of fast_hot, so its gm dropped to about 40 uS. At W = 6 um the capture loss is
   1.8 mV and the carried step 94 % (no noise).
-- Open: in one of 20 mismatch samples at tt (``carried_mismatch``) the peak detector idles 10.3 mV above
-  its input and captures a 1.6 fC step 6.5 mV short, so the step is carried at 71 %; the other 19
-  read 89.7 to 96.8 %. The wider OTA loads above were the first attempt at the capture. The PMOS
-  output mirror of the OTA (2 um by 1 um) is the smallest matched pair left in it.
+- In one of 20 mismatch samples at tt (``carried_mismatch``) the peak detector idled 10.3 mV above its
+  input and captured a 1.6 fC step 6.5 mV short, so the step was carried at 71 %, while the other 19
+  read 89.7 to 96.8 %. The wider OTA loads above were the first attempt. That sample was then rerun with
+  each matched group of the extracted peak detector doubled in W and L in turn: the OTA pair, its PMOS
+  mirror and its loads moved the figure by under 5 %, a larger charger mirror gave 97 % and a larger
+  reset sink 96 %. In reset the charger must carry the sink current, and the 4 uA reset feed-forward
+  lay only 1 uA below what the two-to-one charger needs, so mismatch of the charger mirror and the sink
+  left the storage 12 mV above the input. After release only the bleed brings it down, and the hit was
+  captured short by that excess. The feed-forward is now 3 uA (``xrfk`` W = 6 um). The storage leaves
+  reset below its idle point in every sample, and the loop lifts it in the checking cycles.
+  ``carried_mismatch`` reads 89.7 to 96.7 % over the 20 samples (extracted core), and the phase margin
+  (52.6 deg at slow_cold), the channel and the droop are unchanged.
 
 Bootstrapped switch and hold capacitor
 --------------------------------------
@@ -308,3 +316,94 @@ Controller and benches
   the 3 mV kick on the reference (holding it open leaves the kick unchanged); the candidates left are
   the charge that the node between the switch and the resistor holds while the discriminator is high,
   and the input pair's common source. This is open.
+- Three attempts at ``hit_rate_threshold``, each a full ``hit_rate`` run at tt on the schematic, and none
+  kept:
+
+  1. A second switch tied the node between the filter switch and the resistor to the reference while
+     the discriminator was high. When the discriminator falls, the filter switch closes before the new
+     one opens, so the output meets the reference at each falling edge: 4215 e-.
+  2. The filter switch was moved one resistor segment in from the output, with a half-size dummy to
+     cancel its charge on the node it leaves. That node stayed within 0.4 mV of the reference during
+     the hit, but the first segment's node charged up during the hit and fed the tail in afterwards:
+     746 e-.
+  3. A 570 kOhm and 0.4 pF low-pass behind the filter switch: the node behind it held 37 mV above the
+     reference during the hit, 1714 e-.
+
+  The waveforms showed why the row is hard. The filter switch opens several ns after the trip, so the
+  node behind it catches about 50 mV of a 16 fC edge and drives the reference through the resistor for
+  the whole hit. What lands on the reference each hit is the small sum of much larger opposing charges,
+  and the tails below the threshold alone move it 0.5 mV, more than the row's 0.48 mV. A design that
+  meets it must keep the filter disconnected until the recovery reset and open the switch before the
+  edge arrives, for example by sampling the output through a slower path. The row is kept with these
+  attempts as out of reach.
+
+Model, controller bench and flow
+================================
+
+Figures in this part come from ``signoff sim`` runs of the ``model``, ``logic`` and ``flow`` benches
+at tt while building them.
+
+Model
+-----
+
+- The first model read 4.6 % low at 1.6 fC. Three causes, each found by tracing the model's nodes
+  against the block runs: the preamplifier's measured steps are peaks, and the model's integrator
+  lost another 1.2 % to its own decay during the rise; the storage's sag with the charger forced off
+  (3.7 mV/us, with ``pd_off`` high after the window) had been applied while charging too; and the
+  pedestal grows with the held level (-0.23 mV at 1.6 fC, -0.63 mV at 16 fC at readout start), which
+  a single average misplaced at both ends. The integrator now also takes the decay until the peak,
+  the sag acts only with the charger off, and the pedestal has an offset and a slope. The model then
+  agrees within 0.39 % at the five charges.
+- The storage's droop within the peak window could not be measured apart from the capture, because
+  at 16 fC the storage still rises 1.8 mV in the last 60 ns of the window. The capture's gain and
+  deficit are taken at the window's end, so they hold it.
+- The model's decay of a large hit first used the small-signal time constant with the default slew of
+  60 mV/us, and a 16 fC hit's dead time came out 12.9 us against 15.2 us on transistors. With the
+  slew measured between 80 and 60 % of a 16 fC step (32.8 mV/us) the model gives 14.8 us and 8.3 us
+  at 1.6 fC, against 15.2 and 8.4 us from ``inl``.
+- A parameter file next to the project root was picked up by Icarus before the run folder's own,
+  because Icarus looks in the current folder first. The model bench and the records compile in the
+  folder that holds the file.
+- Icarus spent about 20 us of CPU time on each model step, most of it in calls of functions (about
+  2 us each). The updates are written out, the exponentials are kept while the step stays the same,
+  and at rest the model waits for a hit or a control edge, up to 200 ns. A 300-hit train at 50 kHz
+  runs in about a minute.
+
+Controller bench
+----------------
+
+- After a one-cycle drop of ``sel`` during a hold, ``boost`` came one cycle late and lasted one cycle,
+  because ``sel_seen`` kept the 1 from before the drop (``logic`` bench, seed 1, 20 failures). It is
+  now cleared while ``sel`` is low, and the bench reads 0 failures.
+- A ``rst_n`` pulse in the recovery wait, while a hit's tail was still 6 mV up, let the channel arm
+  with the peak detector released on the falling tail, and a hit 1.7 us later read 4.3 mV (6 %) short
+  at 5.19 fC against the follower's level just before it (``logic`` bench, seed 8). The absolute held
+  value carries only the part of the tail left at the hit, but the follower's idle level stays at the
+  tail's level until the next refresh, so a step taken against it is short. Waiting the 300 quiet
+  cycles after every reset would avoid it but moves every bench's first arming by 6 us. This is open,
+  and the datasheet states it.
+- ``busy`` rises two cycles after a hit's edge arrives, because the edge passes the synchroniser
+  first. Hits arriving in the last two checking cycles or the first warning cycle are held although
+  ``busy`` is high. The controller note defines ``busy`` by the cycle in which the edge leaves the
+  synchroniser, and the bench checks both that rule and the rule by arrival time.
+- Each registered output first takes a default and then its state's value in a second non-blocking
+  assignment, so Icarus shows a zero-width event at every clock edge on ``busy`` and ``trk`` while
+  armed. In hardware this is no glitch, and the bench's glitch check looks at the outputs as one
+  vector, where the events do not appear.
+- The model steps on whole nanoseconds, so ``hit`` fell exactly on clock edges now and then. The bench
+  clock is shifted by 0.5 ns.
+
+Flow
+----
+
+- The stock flow repaired timing at the platform's typical library only. With ``CORNERS = slow fast``
+  (ss 100 C 1.60 V and ff -40 C 1.95 V) it repairs both, and its final slack matched the separate
+  OpenSTA timing within 2 ps.
+- The port delays count from the mean clock arrival, which exists only once the clock tree is built,
+  so the repair after the tree moved into a post-tree step that reads the SDC again.
+- The flow's clock tree used 16x buffers for fifty registers, and the controller drew 201.5 uW at tt.
+  With 4x and 8x buffers it draws 177.6 uW with no loss of slack.
+- Detailed routing writes an empty DRC report when routing is clean, so the script requires the
+  report's count to equal the routing metrics' count and stops if either is missing.
+- Yosys and KLayout write their history and settings under ``HOME``; the flow script moves ``HOME``
+  into its run folder.

@@ -67,13 +67,27 @@ def dead_times(image):
                         names=["dead_time_us"])["dead_time_us"] for charge in (1.6, 4.8, 8.0, 11.2, FULL_SCALE_FC)}
 
 
+def lost_fraction(held, hits):
+    if hits <= 0 or held < 0 or held > hits:
+        raise ValueError(f"{held} held of {hits} hits")
+    return 1 - held / hits
+
+
+def dead_time_loss(rate_khz, dead_us):
+    """Fraction of hits lost to a non-paralysable dead time at a mean rate."""
+    if rate_khz < 0 or dead_us < 0:
+        raise ValueError("rate and dead time must not be negative")
+    load = rate_khz * 1e3 * dead_us * 1e-6
+    return load / (1 + load)
+
+
 def trains(image, mean_dead_us):
     rows = []
     for rate in RATES_KHZ:
         figures = run(image, f"+rate_khz={rate}", f"+hits={TRAIN_HITS}", f"+seed={SEED}",
                       names=["hits", "held", "busy_at_hit"])
-        lost = 1 - figures["held"] / figures["hits"]
-        expected = 1 - 1 / (1 + rate * 1e3 * mean_dead_us * 1e-6)
+        lost = lost_fraction(figures["held"], figures["hits"])
+        expected = dead_time_loss(rate, mean_dead_us)
         rows.append((rate, int(figures["hits"]), int(figures["held"]), int(figures["busy_at_hit"]), lost, expected))
     return rows
 
