@@ -25,5 +25,8 @@ export HOLD_SLACK_MARGIN      = 0.1
 export TNS_END_PERCENT        = 100
 
 # CLOCK TREE
-# Fifty registers need no 16x clock buffers, which drew close to half of the controller's power.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+# Small buffers, no dummy loads and no delay buffers to balance the clock gates against the free
+# registers: the tree was most of the controller's power, and 20 ns leaves room for the skew.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+  -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}

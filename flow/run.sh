@@ -75,8 +75,31 @@ sta_run fast "$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib"
 worst setup_slack_ns "$work/sta_slow.log" "$work/sta_fast.log"
 worst hold_slack_ns "$work/sta_slow.log" "$work/sta_fast.log"
 
+# WORKLOAD
+# The routed netlist and the RTL run the same typical use in Icarus, and their outputs must agree.
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+bench=("$root/flow/workload.sv" "$root/tb/akips_sequencer.sv")
+mkdir -p "$work/workload/rtl" "$work/workload/netlist"
+iverilog -g2012 -s akips_holdctl_workload -o "$work/workload/rtl/run.vvp" "${bench[@]}" \
+  "$root/rtl/akips_holdctl.sv" > "$work/workload/rtl/build.log" 2>&1 \
+  || fail "the workload does not build on the RTL" "$work/workload/rtl/build.log"
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s akips_holdctl_workload -o "$work/workload/netlist/run.vvp" \
+  "${bench[@]}" "$results/6_final.v" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" \
+  > "$work/workload/netlist/build.log" 2>&1 \
+  || fail "the workload does not build on the netlist" "$work/workload/netlist/build.log"
+for view in rtl netlist; do
+  (cd "$work/workload/$view" && vvp -n run.vvp > run.log 2>&1) || fail "the $view workload failed" "$work/workload/$view/run.log"
+done
+rtl_run=$(grep '^workload:' "$work/workload/rtl/run.log" || true)
+netlist_run=$(grep '^workload:' "$work/workload/netlist/run.log" || true)
+[[ -n $rtl_run && $rtl_run == "$netlist_run" ]] || fail "the netlist's workload ($netlist_run) differs from the RTL's ($rtl_run)"
+
 # POWER AT THE TYPICAL CORNER
-sta_run typical "$libs/sky130_fd_sc_hd__tt_025C_1v80.lib" STA_POWER=1
+# Every pin takes its activity from the netlist's workload: armed, a hit every 50 us, read out 1 us
+# after sel. OpenSTA's default activity gives the enables of the clock gates a duty near one half,
+# so it holds the gates open far more often than use does. Its figure is kept in sta_default.log only.
+sta_run default "$libs/sky130_fd_sc_hd__tt_025C_1v80.lib" STA_POWER=1
+sta_run typical "$libs/sky130_fd_sc_hd__tt_025C_1v80.lib" STA_POWER=1 STA_VCD="$work/workload/netlist/workload.vcd"
 power=$(sed -n 's/^power_uw = \([0-9.][0-9.]*\)$/\1/p' "$work/sta_typical.log")
 [[ -n $power ]] || fail "no power figure" "$work/sta_typical.log"
 echo "power_uw = $power"

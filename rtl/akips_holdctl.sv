@@ -32,29 +32,50 @@ module akips_holdctl #(
     RESET, OPENING, CLEARING, RELEASE, CHECKING, ARMED, WARNING, WINDOWING, HOLDING, WAITING
   } state_t;
 
-  localparam int COUNT_BITS = $clog2(TIMEOUT + QUIET + REFRESH + 1);
+  // Every state restarts the count and leaves it at its own limit, so the longest wait sets the width.
+  function automatic int larger(input int a, input int b);
+    return a > b ? a : b;
+  endfunction
+
+  localparam int LONGEST    = larger(larger(larger(OPEN, CLEAR), larger(CHECK, REFRESH - WARN)),
+                                     larger(larger(WARN, WINDOW), larger(TIMEOUT, QUIET)));
+  localparam int COUNT_BITS = $clog2(larger(LONGEST, 3));
+  localparam int COUNT_FAST = 4;
+
+  // CLOCK GATES
+  // Each register group is clocked only in the cycles where its next value differs from the present
+  // one, so every output keeps its cycle. The gates take their enables from registers only.
+  logic state_clock, count_clock, high_clock, readout_clock;
+  logic state_enable, count_enable, high_enable, readout_enable;
+
+  akips_clock_gate state_gate   (.clk, .enable(state_enable),   .gated(state_clock));
+  akips_clock_gate count_gate   (.clk, .enable(count_enable),   .gated(count_clock));
+  akips_clock_gate high_gate    (.clk, .enable(high_enable),    .gated(high_clock));
+  akips_clock_gate readout_gate (.clk, .enable(readout_enable), .gated(readout_clock));
 
   // SYNCHRONISERS
   logic [1:0] reset_sync;
   logic       reset_done;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge state_clock or negedge rst_n)
     if (!rst_n) reset_sync <= '0;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_done = reset_sync[1];
 
   logic [2:0] disc_sync;
-  logic [2:0] ack_sync;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      disc_sync <= '0;
-      ack_sync  <= '0;
-    end else begin
-      disc_sync <= {disc_sync[1:0], disc};
-      ack_sync  <= {ack_sync[1:0], ack};
-    end
+    if (!rst_n) disc_sync <= '0;
+    else        disc_sync <= {disc_sync[1:0], disc};
+
+  // ack matters only while holding. Its synchroniser runs from the peak window on, which is longer
+  // than the synchroniser, so the first held cycle sees the same samples as a free-running one.
+  logic [2:0] ack_sync;
+
+  always_ff @(posedge readout_clock or negedge rst_n)
+    if (!rst_n) ack_sync <= '0;
+    else        ack_sync <= {ack_sync[1:0], ack};
 
   logic disc_high, disc_rise, ack_rise;
 
@@ -67,12 +88,18 @@ module akips_holdctl #(
   // the channel then waits in recovery. The flag tells the system to raise the code or pulse rst_n; the
   // channel re-arms by itself once the discriminator falls.
   localparam int HIGH_BITS = $clog2(STUCK + 1);
-  logic [HIGH_BITS-1:0] high_count;
+  logic [HIGH_BITS-1:0] high_count, high_next;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                 high_count <= '0;
-    else if (!disc_high)        high_count <= '0;
-    else if (high_count != STUCK) high_count <= high_count + 1'b1;
+  always_comb
+    if (!disc_high)               high_next = '0;
+    else if (high_count != STUCK) high_next = high_count + 1'b1;
+    else                          high_next = high_count;
+
+  assign high_enable = high_next != high_count;
+
+  always_ff @(posedge high_clock or negedge rst_n)
+    if (!rst_n) high_count <= '0;
+    else        high_count <= high_next;
 
   assign stuck = high_count == STUCK;
 
@@ -169,36 +196,39 @@ module akips_holdctl #(
     endcase
   end
 
+  // The low bits of the count change nearly every cycle and stay on the free clock.
+  assign count_enable = count_next[COUNT_BITS-1:COUNT_FAST] != count[COUNT_BITS-1:COUNT_FAST];
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      state     <= RESET;
-      count     <= '0;
-      timeout   <= 1'b0;
-    end else begin
-      state     <= state_next;
-      count     <= count_next;
-      timeout   <= timeout_next;
-    end
+    if (!rst_n) count[COUNT_FAST-1:0] <= '0;
+    else        count[COUNT_FAST-1:0] <= count_next[COUNT_FAST-1:0];
+
+  always_ff @(posedge count_clock or negedge rst_n)
+    if (!rst_n) count[COUNT_BITS-1:COUNT_FAST] <= '0;
+    else        count[COUNT_BITS-1:COUNT_FAST] <= count_next[COUNT_BITS-1:COUNT_FAST];
 
   // OUTPUTS
-  // Registered from the next state, so every control line leaves a flip-flop and never glitches.
-  logic holding;
+  // Registered from the next state, so every control line leaves a flip-flop and never glitches. The
+  // lines and timeout change only with the state, so they share its gate with the reset synchroniser.
+  assign state_enable = state_next != state || !reset_done;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge state_clock or negedge rst_n)
     if (!rst_n) begin
+      state   <= RESET;
+      timeout <= 1'b0;
       trk     <= 1'b0;
       pd_rst  <= 1'b1;
       pd_off  <= 1'b0;
       valid   <= 1'b0;
       busy    <= 1'b1;
-      holding <= 1'b0;
     end else begin
+      state   <= state_next;
+      timeout <= timeout_next;
       trk     <= 1'b0;
       pd_rst  <= 1'b0;
       pd_off  <= 1'b0;
       valid   <= 1'b0;
       busy    <= 1'b1;
-      holding <= 1'b0;
       case (state_next)
         RESET, OPENING: pd_rst <= 1'b1;
         CLEARING: begin
@@ -215,9 +245,8 @@ module akips_holdctl #(
           busy <= 1'b0;
         end
         HOLDING: begin
-          pd_off  <= 1'b1;
-          valid   <= 1'b1;
-          holding <= 1'b1;
+          pd_off <= 1'b1;
+          valid  <= 1'b1;
         end
         WAITING: pd_off <= 1'b1;
         default: ;
@@ -226,15 +255,38 @@ module akips_holdctl #(
 
   // SELECT
   // The follower gets its extra current only for the first cycles of sel, so readout start sees the
-  // same follower current as tracking did and the step carries no offset from the boost.
+  // same follower current as tracking did and the step carries no offset from the boost. valid is
+  // high exactly while holding.
   logic [BOOST-1:0] sel_seen;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)       sel_seen <= '0;
-    else if (!holding) sel_seen <= '0;
-    else              sel_seen <= {sel_seen[BOOST-2:0], sel};
+  assign readout_enable = state == WINDOWING || valid || sel_seen != '0;
 
-  assign rd    = sel & holding;
+  always_ff @(posedge readout_clock or negedge rst_n)
+    if (!rst_n)     sel_seen <= '0;
+    else if (!valid) sel_seen <= '0;
+    else            sel_seen <= {sel_seen[BOOST-2:0], sel};
+
+  assign rd    = sel & valid;
   assign boost = rd & ~sel_seen[BOOST-1];
+
+endmodule
+
+// Integrated clock gate of the kit, with a latch and a gate in simulation.
+module akips_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 kit_gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+  logic enable_held;
+
+  always_latch
+    if (!clk) enable_held = enable;
+
+  assign gated = clk & enable_held;
+`endif
 
 endmodule
