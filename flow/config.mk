@@ -29,4 +29,4 @@ export TNS_END_PERCENT        = 100
 # registers: the tree was most of the controller's power, and 20 ns leaves room for the skew.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
   -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
-  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
+  -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2}

@@ -40,7 +40,7 @@ module akips_holdctl #(
   localparam int LONGEST    = larger(larger(larger(OPEN, CLEAR), larger(CHECK, REFRESH - WARN)),
                                      larger(larger(WARN, WINDOW), larger(TIMEOUT, QUIET)));
   localparam int COUNT_BITS = $clog2(larger(LONGEST, 3));
-  localparam int COUNT_FAST = 4;
+  localparam int COUNT_FAST = 3;
 
   // CLOCK GATES
   // Each register group is clocked only in the cycles where its next value differs from the present
@@ -63,11 +63,16 @@ module akips_holdctl #(
 
   assign reset_done = reset_sync[1];
 
+  // The edge detector's stage changes only with the discriminator, so it runs on the stuck counter's gate.
   logic [2:0] disc_sync;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) disc_sync <= '0;
-    else        disc_sync <= {disc_sync[1:0], disc};
+    if (!rst_n) disc_sync[1:0] <= '0;
+    else        disc_sync[1:0] <= {disc_sync[0], disc};
+
+  always_ff @(posedge high_clock or negedge rst_n)
+    if (!rst_n) disc_sync[2] <= 1'b0;
+    else        disc_sync[2] <= disc_sync[1];
 
   // ack matters only while holding. Its synchroniser runs from the peak window on, which is longer
   // than the synchroniser, so the first held cycle sees the same samples as a free-running one.
@@ -95,7 +100,7 @@ module akips_holdctl #(
     else if (high_count != STUCK) high_next = high_count + 1'b1;
     else                          high_next = high_count;
 
-  assign high_enable = high_next != high_count;
+  assign high_enable = high_next != high_count || disc_sync[2] != disc_sync[1];
 
   always_ff @(posedge high_clock or negedge rst_n)
     if (!rst_n) high_count <= '0;
