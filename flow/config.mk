@@ -13,8 +13,8 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.75
 
 # TIMING REPAIR
 # The port delays count from the built tree, so repair runs after the SDC is read again.

@@ -33,6 +33,7 @@ module akips_holdctl #(
   } state_t;
 
   // Every state restarts the count and leaves it at its own limit, so the longest wait sets the width.
+  // RESET counts up to 2 while the reset synchroniser fills.
   function automatic int larger(input int a, input int b);
     return a > b ? a : b;
   endfunction
@@ -43,8 +44,8 @@ module akips_holdctl #(
   localparam int COUNT_FAST = 3;
 
   // CLOCK GATES
-  // Each register group is clocked only in the cycles where its next value differs from the present
-  // one, so every output keeps its cycle. The gates take their enables from registers only.
+  // A gate opens only in cycles where its register group can change, so every output keeps its cycle.
+  // The enables come from registers, never straight from an input.
   logic state_clock, count_clock, high_clock, readout_clock;
   logic state_enable, count_enable, high_enable, readout_enable;
 
@@ -63,7 +64,8 @@ module akips_holdctl #(
 
   assign reset_done = reset_sync[1];
 
-  // The edge detector's stage changes only with the discriminator, so it runs on the stuck counter's gate.
+  // The edge detector's stage changes only with the synchronised discriminator, so it shares the stuck
+  // counter's gate.
   logic [2:0] disc_sync;
 
   always_ff @(posedge clk or negedge rst_n)
