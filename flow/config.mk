@@ -25,8 +25,8 @@ export HOLD_SLACK_MARGIN      = 0.1
 export TNS_END_PERCENT        = 100
 
 # CLOCK TREE
-# Small buffers, no dummy loads and no delay buffers to balance the clock gates against the free
-# registers: the tree was most of the controller's power, and 20 ns leaves room for the skew.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
-  -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
-  -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2}
+# Buffers of 4x at most, no dummy loads, and no delay buffers to balance the clock gates against the
+# free registers, because the tree drew most of the controller's power and 20 ns leaves room for the skew.
+# 1x and 2x buffers saved 3 uW more but left 158 ps at the clock pins, over the 150 ps that sign-off allows.
+export CTS_ARGS = -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
