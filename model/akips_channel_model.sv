@@ -120,10 +120,16 @@ module akips_channel_model #(
     end
 
     // PREAMPLIFIER
-    // A hit adds its step to the integrator at once. The integrator decays through the feedback
-    // device, which behaves as a resistor for small hits and as a current source for large ones.
-    // The measured steps are peaks, so a hit also adds what the integrator loses until the output
-    // peaks, about ln(fall/rise) rise time constants after the hit.
+    // The integrator decays through the feedback device, which behaves as a resistor for small hits and
+    // as a current source for large ones. A hit adds its step at the end of the step, after the decay
+    // over it, since after a rest the step is long. The measured steps are peaks, so a hit also adds
+    // what the integrator loses until the output peaks, about ln(fall/rise) rise time constants later.
+    rate = integrator / FALL_S;
+    if (rate > SLEW_V_S) rate = SLEW_V_S;
+    integrator -= rate * dt_ns * 1e-9;
+    if (integrator < 0.0) integrator = 0.0;
+    step_v = integrator + (step_v - integrator) * keep_rise;
+
     dq = in - charge_seen;
     charge_seen = in;
     if (dq != 0.0) begin
@@ -132,11 +138,6 @@ module akips_channel_model #(
       if (rate > SLEW_V_S) rate = SLEW_V_S;
       integrator += target + rate * RISE_TAU_NS * 1e-9 * $ln(FALL_US * 1e3 / RISE_TAU_NS);
     end
-    rate = integrator / FALL_S;
-    if (rate > SLEW_V_S) rate = SLEW_V_S;
-    integrator -= rate * dt_ns * 1e-9;
-    if (integrator < 0.0) integrator = 0.0;
-    step_v = integrator + (step_v - integrator) * keep_rise;
     out = BASELINE_V + step_v;
 
     // DISCRIMINATOR
