@@ -7,12 +7,12 @@
 * the supply, and the bootstrap capacitor is charged to less than the supply. A standing load keeps
 * the diode conducting, so vddl has one level whatever the history of refreshes: an unloaded diode
 * gave back each precharge's charge only by its subthreshold current and sank over many refreshes.
-xdl vddl vddl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ diode, low Vt so vddl stays near 1.2 V at ss, 1.62 V and 0 C; wide, so it refills the top plate within the two open cycles
+xdl vddl vddl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ diode, low Vt so vddl stays near 1.2 V at ss, 1.62 V and 0 C; wide, so it refills the top plate within the three open cycles
 xcrp vddl vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, holds vddl through an edge
-xld1 vddl vddl ld1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ load, 0.4 to 2 uA over the corners
-xld2 ld1 vddl ld2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four of L = 10 in series
-xld3 ld2 vddl ld3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xld4 ld3 vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xld1 vddl vddl ld1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=10 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ load, 1.2 to 6 uA over the corners, scaled with the diode so vddl keeps its level
+xld2 ld1 vddl ld2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=10 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ four of L = 10 in series
+xld3 ld2 vddl ld3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=10 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xld4 ld3 vddl vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=10 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * INPUT FILTER
 * The kit buffer's own edge overshoots trk past either rail, so only resistors touch trk, each

@@ -13,11 +13,11 @@ set holdcap_unit {w 11 l 11}
 # come first in the deep n-well, so that a and b run beside no node that moves at the opening.
 set bootsw_devices {
     {xcrp  mim  {w 14 l 14}          {vddl vdd}}
-    {xdl   pfet_lvt {w 12 l 0.35 nf 1} {vddl vddl vdd vdd}}
-    {xld1  nfet {w 0.42 l 10 nf 1}   {vddl vddl ld1 vss}}
-    {xld2  nfet {w 0.42 l 10 nf 1}   {ld1 vddl ld2 vss}}
-    {xld3  nfet {w 0.42 l 10 nf 1}   {ld2 vddl ld3 vss}}
-    {xld4  nfet {w 0.42 l 10 nf 1}   {ld3 vddl vss vss}}
+    {xdl   pfet_lvt {w 12 l 0.35 nf 1} {vddl vddl vdd vdd} 3}
+    {xld1  nfet {w 1.26 l 10 nf 1}   {vddl vddl ld1 vss}}
+    {xld2  nfet {w 1.26 l 10 nf 1}   {ld1 vddl ld2 vss}}
+    {xld3  nfet {w 1.26 l 10 nf 1}   {ld2 vddl ld3 vss}}
+    {xld4  nfet {w 1.26 l 10 nf 1}   {ld3 vddl vss vss}}
     {xrin1 res  {w 0.35 l 8.75}      {trk trkm trkm}}
     {xrin2 res  {w 0.35 l 8.75}      {trkm trki trki}}
     {xcin  mim  {w 3.2 l 3.2}        {trki vddl}}
