@@ -1,8 +1,9 @@
 Akips start-up from a supply ramp, bias reference and switch stress, no controller
 .include $ROOT/benches/sensor.sp
 .include $ROOT/circuits/akips_channel.sp
-.param ramp=5u tstop=40u
+.param ramp=5u release=35u tstop=56u
 .csparam ramp={ramp}
+.csparam release={release}
 .csparam tstop={tstop}
 
 * SUPPLY RAMP
@@ -25,10 +26,12 @@ xdpd pd_d pd_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 
 xdbuf buf_d buf_d vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CHANNEL
-* Switch held open and peak detector in reset, as while rst_n is low.
+* Switch held open and peak detector in reset, as while rst_n is low. rst_n reaches only the
+* discriminator, set to the middle threshold code, and rises 30 us after the end of the ramp.
 xsens in 0 akips_sensor
 vlow low 0 0
-xch vdd 0 in low low low low low low low low vdd low low low hit aout akips_channel
+vrst rst_n 0 pwl(0 0 {release} 0 {release+1n} {vdd})
+xch vdd 0 in vdd low low low low low rst_n low vdd low low low hit aout akips_channel
 cadc aout 0 2p
 
 .control
@@ -49,6 +52,17 @@ foreach line vpre vdisc vdac vpd vbuf vfb
 end
 let settle = 1e6*(settled - ramp)
 echo "settle_us = $&settle"
+
+* DISCRIMINATOR AFTER RESET
+* hit and the reference 20 us after rst_n rises.
+let check = release + 20e-6
+meas tran hit_end find v(hit) at=$&check
+meas tran ref_end find v(xch.xdisc.ref) at=$&check
+meas tran out_end find v(xch.out) at=$&check
+let hit_after_reset = hit_end gt 0.8
+let reference_error_mv = 1e3*(ref_end - out_end)
+echo "hit_after_reset = $&hit_after_reset"
+echo "reference_error_mv = $&reference_error_mv"
 
 * SWITCH NODES
 * Every vector, so that the stress script finds each net of the switch by the name that the simulated

@@ -60,10 +60,9 @@ xm37 armed armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=
 * The resistor's gate must not follow vin during a hit, because its channel would then fill and
 * empty onto ref (1 mV after a 16 fC hit). So the gate is fed through a pseudo-resistor onto a
 * MOS capacitor (tens of ms), which takes the baseline but not a hit.
-* Hazard: ref floats while hit is high. A reset released before the preamplifier has settled can
-* leave hit high with a stale reference, and a later reset then clears it only through the slow
-* bypass. The resistor uses four devices of L=10, because a single nfet_01v8 of L=20 gives no
-* operating point at ss and 0 C.
+* Hazard: ref floats while hit is high, and after power-up the gate capacitor takes milliseconds
+* to reach its level. Only a long reset (below) sets both. The resistor uses four devices of L=10,
+* because a single nfet_01v8 of L=20 gives no operating point at ss and 0 C.
 xm19 rg ib_disc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near 25 nA for the resistor bias
 xm20 rg rg vin vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, sets the gate a Vgs above vin
 xm29 rp rp rg rg sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pseudo-resistor, above 100 GOhm near zero bias
@@ -86,4 +85,25 @@ xm38 bypass hitb ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 xm39 bypass rgf ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/150 of xm20 at a baseline Vgs
 xm25 rstb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
 xm26 rstb rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* LONG RESET
+* A reset longer than about 4 us joins the resistor's gate to rg, and ref to vin if hit is high.
+* That clears a discriminator left high with a stale reference, for example by a reset released
+* during power-up, while the 1 us reset of a hold still sees only the conditional bypass. The
+* join of ref acts only while hit is high, because its gate edge at every release would otherwise
+* step ref by about 0.2 mV.
+xm40 timer_source ib_disc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near 25 nA, as xm19
+xm41 timer rst_n timer_source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm42 timer rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, empties the timer at release
+xc1 timer vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF, 4 us to the inverter's threshold at 25 nA
+xm43 longb timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so the slow input draws little crossing current
+xm44 longb timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as xm43
+xm45 long longb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm46 long longb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm49 clear_stack longb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm50 clear hitb clear_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm51 clear longb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm52 clear hitb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm47 bypass clear ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as xm38
+xm48 rgf longb rg rg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, body on rg so rgf sees no junction bias at rest
 .ends
