@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -28,6 +29,9 @@ STOP = HIT + 3.0e-6
 # discriminator's delay adds under 0.05 mV, and the reference filter (about 1 ms) moves by less.
 RAMP_NA = 1.2
 RAMP_CODES = (32, 40)
+
+# Parallel ngspice runs, each on one thread.
+WORKERS = 4
 
 # RIG TIMING
 STEP = 10e-9
@@ -323,28 +327,37 @@ def main():
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
     (folder / "kit_cells.spice").write_text("".join(measure.kit_cell(library, name) for name in KIT_CELLS))
 
-    # DISCRIMINATOR
-    ramps = {code: simulate(folder, ramp_deck(folder, f"ramp_code{code}", code), RAMP_FIGURES) for code in RAMP_CODES}
+    # BLOCK RUNS AND THE TRANSISTOR CHANNEL
+    # Each ngspice run takes one thread. The ramps and the whole-channel runs need nothing from each
+    # other, and the chain runs need the trip point at code 32.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        ramp_runs = {code: pool.submit(simulate, folder, ramp_deck(folder, f"ramp_code{code}", code), RAMP_FIGURES)
+                     for code in RAMP_CODES}
+        channel_runs = {}
+        for charge in CHARGES_FC:
+            name = f"channel_{charge:g}fc".replace(".", "p")
+            deck = rig_deck(folder, name, charge, park_level(charge, vdd))
+            channel_runs[charge] = pool.submit(simulate, folder, deck, RIG_FIGURES)
+        ramps = {code: run.result() for code, run in ramp_runs.items()}
 
-    # PREAMPLIFIER, PEAK DETECTOR, SWITCH AND FOLLOWER
-    chain = {}
-    for charge in (CHARGES_FC[0], CHARGES_FC[-1]):
-        park = park_level(charge, vdd)
-        name = f"chain_{charge:g}fc".replace(".", "p")
-        small = charge == CHARGES_FC[0]
-        deck = chain_deck(folder, name, charge, ramps[32]["trip"], park, small)
-        chain[charge] = simulate(folder, deck, chain_figures(small))
-        chain[charge]["park"] = park
+        chain_runs = {}
+        for charge in (CHARGES_FC[0], CHARGES_FC[-1]):
+            name = f"chain_{charge:g}fc".replace(".", "p")
+            small = charge == CHARGES_FC[0]
+            deck = chain_deck(folder, name, charge, ramps[32]["trip"], park_level(charge, vdd), small)
+            chain_runs[charge] = pool.submit(simulate, folder, deck, chain_figures(small))
+        chain = {}
+        for charge, run in chain_runs.items():
+            chain[charge] = run.result()
+            chain[charge]["park"] = park_level(charge, vdd)
+        channel = {charge: run.result() for charge, run in channel_runs.items()}
+
     parameters = model_parameters(chain, ramps)
     write_parameters(folder / "model_parameters.svh", parameters)
+    transistors = {charge: figures["aout_sample"] - figures["fol0"] for charge, figures in channel.items()}
 
-    # MODEL AND TRANSISTORS
+    # MODEL
     modelled = model_steps(folder, vdd)
-    transistors = {}
-    for charge in CHARGES_FC:
-        name = f"channel_{charge:g}fc".replace(".", "p")
-        figures = simulate(folder, rig_deck(folder, name, charge, park_level(charge, vdd)), RIG_FIGURES)
-        transistors[charge] = figures["aout_sample"] - figures["fol0"]
 
     for name, value in parameters.items():
         print(f"# {name} = {value:.6g}")

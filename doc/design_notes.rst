@@ -255,6 +255,25 @@ Bootstrapped switch and hold capacitor
 - Magic drops a resistor's implant when it writes the same subcell into a second GDS, and the resistor
   then extracts as a generic poly resistor. The layout script writes each GDS flat.
 
+- At four of the six crossed corners the gate drive after ten refreshes fell by 28 to 50 mV, and by
+  50.4 mV at ss, 1.62 V, 70 C with low passives. At that crossing ``vddl`` stood at 1.379 V before
+  both the first and the eleventh opening, the whole change came at the first refresh, and the
+  drive sagged by only about 4 mV over a refresh period. So neither the reservoir's level nor leakage
+  from the boosted nodes was the cause. Each opening pulls ``vddl`` down by about 0.18 V, and within
+  the three open cycles the diode brings it back only to about 1.35 V, where the top plate is left.
+  Before the first hold the top plate has had the whole reset to reach 1.38 V.
+- A larger reservoir was not pursued (its run was stopped before the end). The diode still has to
+  deliver the same charge, and with a smaller dip it does so at less overdrive, so the top plate
+  would be left about as short.
+- Second attempt: the diode is three times wider again (36 um, drawn as three devices of 12 um) and
+  its load is three times wider (W = 1.26 um), so ``vddl`` keeps its level (1.373 V against
+  1.379 V at that crossing) while the diode gives three times the current for a given dip. On the extracted core the change is
+  -13.7 mV at ss, 1.62 V, 70 C with low passives, -9.3 mV at ss, 1.98 V, 70 C with high passives,
+  -8.0 mV at ff, 1.98 V, 70 C with high passives, -6.9 mV at ff, 1.62 V, 0 C, -2.4 mV at ff, 1.98 V,
+  0 C and -0.1 mV at ss, 1.62 V, 0 C with low passives, and -1.2 mV at slow_cold and -7.1 mV at
+  fast_hot. The load draws about 1.2 uA more at that crossing, and the switch stress at start-up is
+  1.860 V at fast_hot.
+
 Follower
 --------
 
@@ -276,16 +295,51 @@ Discriminator and DAC
   steers the hysteresis current to its resting side instead of forcing ``hit`` low. With the
   conditional bypass, ngspice settled at low codes with ``hit`` high, so a current-limited path sets
   the reference in reset. The row now reads -0.02 to -0.08 %.
-- Open: the bypass is blocked while ``hit`` is high, so a ``rst_n`` released before the preamplifier
-  has settled after power-up (about 10 us) leaves ``hit`` high with the reference far below the
-  output, and a later short reset does not clear it. ``rst_n`` must be held low until the
-  preamplifier has settled.
+- The bypass is blocked while ``hit`` is high, so a ``rst_n`` released before the preamplifier had
+  settled after power-up left ``hit`` high with the reference far below the output, and a later
+  short reset did not clear it. The entries below trace it further and give the fix.
 - The 3 mV rise of the reference on a 16 fC edge comes from the input pair's common source through
   the reference-side device's gate capacitance, not from the filter switch: with the switch held open
   it is unchanged. It returns as the pair rebalances.
 - ``trim`` compared output and reference 20 us after a 16 fC hit. In slow mismatch samples the
   discriminator was still high then (dead times up to 30 us at slow_cold), so the figure described no
   hit that the channel could take. It is now taken where the channel re-arms.
+
+- After a 5 us supply ramp from 0 V, ``hit`` went high during the ramp with ``rst_n`` low at tt,
+  slow_cold and slow_hot. The preamplifier output came up faster than the bypass carried the
+  reference along while the bias was still settling, and the bypass is blocked once ``hit`` is high.
+  With ``rst_n`` released 20 us after the ramp, ``hit`` stayed high with the reference 300 to 450 mV
+  below the output (middle threshold code), and at tt a reset of 195 us after the ramp did not clear
+  it either. The gate of the filter resistor also starts at 0 V and charges through its
+  pseudo-resistor at about 2 mV/us, so the slow path of the bypass and the filter itself are off for
+  milliseconds after power-up. At fast_hot ``hit`` stayed low, and a release 20 us after the ramp
+  left the reference within 0.05 mV of the output.
+- A timer (25 nA into 130 fF) now measures each reset. Once ``rst_n`` has been low for 2.4 to 5.9 us
+  (fast_hot to slow_cold, 3.6 us at ff, 1.98 V, 0 C), it joins the resistor's gate to ``rg`` and,
+  while ``hit`` is high, the reference to the output. ``hit`` falls 0.1 to 0.8 us later. The 1 us
+  reset of the hold case never reaches the timer's threshold, so it still sees only the conditional
+  bypass. A 1 us reset of a discriminator left high at fast_hot leaves it high, as before.
+- In a first version the reference was joined whatever ``hit`` was. At every release its gate edge
+  then stepped the reference by about 0.2 mV more than before at slow_hot (0.32 mV against 0.13 mV),
+  so the join of the reference now acts only while ``hit`` is high.
+- The join of the gate pulls ``rg`` down onto the gate capacitor, and the two then charge together
+  from the 25 nA of ``xm19``. At slow_cold the gate is within 5 mV of its level 18.7 us into a reset,
+  and 18 us after the ramp at power-up.
+- Power-up, with ``rst_n`` low from the start of the ramp: ``hit`` ends low and the reference is
+  within 1 mV of the output 20 us after release once ``rst_n`` rises 15 to 20 us after the ramp at tt,
+  10 to 15 us at fast_hot and 20 to 25 us at slow_cold and slow_hot (the first figure failed, the
+  second passed). ``hit`` is low at every release time tried; what sets the time is the
+  preamplifier's own settling, because the reference is taken at release and the output still falls
+  by 1 to 2 mV afterwards. ``startup`` releases ``rst_n`` 30 us after the ramp and prints
+  ``hit_after_reset`` and ``reference_error_mv``.
+- A discriminator left high (``rst_n`` released during the ramp) is cleared, with the reference within
+  1 mV of the output 20 us later, by a reset of 10 us at tt (8 us failed), 8 us at fast_hot (6 us
+  failed at 1.002 mV), 12 us at slow_hot and 13 us at slow_cold (10 us failed). The resistor's gate
+  is within 5 mV of its level 6.9 us into the reset at fast_hot, 11.6 us at tt and 18.7 us at
+  slow_cold, and is still 7 mV short after 15 us at slow_hot.
+- After a release from an operating point the reference drifted 0.14 mV further in 30 us at tt than
+  with the former discriminator at the configurations' tolerance (reltol 1e-4, 20 ns step). With
+  reltol 1e-6 and a 5 ns step the two agree within 8 uV, so the difference was numerical.
 
 Controller and benches
 ----------------------
@@ -375,13 +429,20 @@ Controller bench
 - After a one-cycle drop of ``sel`` during a hold, ``boost`` came one cycle late and lasted one cycle,
   because ``sel_seen`` kept the 1 from before the drop (``logic`` bench, seed 1, 20 failures). It is
   now cleared while ``sel`` is low, and the bench reads 0 failures.
-- A ``rst_n`` pulse in the recovery wait, while a hit's tail was still 6 mV up, let the channel arm
-  with the peak detector released on the falling tail, and a hit 1.7 us later read 4.3 mV (6 %) short
-  at 5.19 fC against the follower's level just before it (``logic`` bench, seed 8). The absolute held
-  value carries only the part of the tail left at the hit, but the follower's idle level stays at the
-  tail's level until the next refresh, so a step taken against it is short. Waiting the 300 quiet
-  cycles after every reset would avoid it but moves every bench's first arming by 6 us. This is open,
-  and the datasheet states it.
+- A ``rst_n`` pulse while a hit's tail is still up (in the hold or the recovery wait) lets the channel
+  arm with the peak detector released on the falling tail, because reset takes the hysteresis away
+  and the tail is then below the threshold. The follower's idle level stays at the tail's level until
+  the next refresh, so a step taken against it reads short: 6 % at 5.19 fC in the first version of the
+  ``logic`` bench (seed 8), and 3.3 mV (13 %) at 1.78 fC with the present controller (seed 8, a hit
+  1.4 us after re-arm). The absolute held value carries only what is left of the tail at the hit.
+  Waiting the 300 quiet cycles after every reset would avoid it but moves every bench's first arming
+  by 6 us. This is open, seed 8 is kept as a listed miss outside CI, and the datasheet states it.
+- A hit whose charge arrived late in the release cycle, with the charger still off, reached the
+  synchroniser's output only after the three checking cycles, so the channel armed and then held a
+  partly captured peak: 21.6 mV for 2.64 fC against 36.7 mV (``logic`` bench, seed 2). The
+  discriminator's edge comes 12 to 25 ns after the charge and then takes two clock edges. The check
+  now lasts five cycles, so a refresh keeps ``busy`` high for 24 of 277 cycles instead of 22 of 275,
+  and seed 2 reads 0 failures.
 - ``busy`` rises two cycles after a hit's edge arrives, because the edge passes the synchroniser
   first. Hits arriving in the last two checking cycles or the first warning cycle are held although
   ``busy`` is high. The controller note defines ``busy`` by the cycle in which the edge leaves the
@@ -407,3 +468,39 @@ Flow
   report's count to equal the routing metrics' count and stops if either is missing.
 - Yosys and KLayout write their history and settings under ``HOME``; the flow script moves ``HOME``
   into its run folder.
+
+Controller power
+----------------
+
+- The controller drew 177.6 uW in the stock flow at tt with OpenSTA's default activity, against the
+  42 uW that the channel's 408 uW leaves of 450 uW. The registers' clock pins drew 102 uW and the
+  clock tree 70 uW (five ``clkbuf_8``). The plan had estimated 20 uW.
+- First attempt: four register groups on the kit's ``dlclkp_1`` clock gate, each opened only in cycles
+  where the group can change (the state with the output registers, ``timeout`` and the reset
+  synchroniser; the count above bit 2; the stuck counter with the edge detector's last stage; the
+  ``ack`` synchroniser with ``sel_seen``). The count went from 11 to 9 bits, because it restarts on
+  every change of state and never passes 499, and ``holding`` merged into ``valid``. 50 registers
+  became 42 with 4 gates, and the power 95.6 uW, with the stock tree of 18 ``clkbuf_8``, delay buffers
+  and dummy loads drawing 68 uW.
+- Second attempt: a tree of 4x buffers at most, with no dummy loads and no insertion delay, 51.6 uW.
+- Third attempt: the edge detector's stage and count bit 3 gated too, a tree of 1x and 2x buffers
+  and 60 % utilisation, 46.6 uW. The 1x and 2x buffers left 158 ps at the clock pins at tt, over the
+  150 ps allowed for clocks, so the tree went back to 2x and 4x buffers: 49.8 uW. What is left is the
+  free-running tree (TritonCTS builds a root and two leaves even for nine sinks, about 13 uW), the
+  five registers that must see every clock (the discriminator synchroniser and the low count bits,
+  about 14 uW) and the four gates (about 5.6 uW). The row stays open with these attempts.
+- OpenSTA's default activity gives each gate's enable a duty near one half, and under it the gated
+  controller reads 309 uW, more than the ungated one. The flow's figure therefore comes from the
+  routed netlist run in Icarus in typical use (armed, a hit every 50 us, ``ack`` 1 us after ``sel``),
+  and the flow checks that netlist against the RTL on the same run (readouts, resets and an output
+  signature).
+- Each change of the controller kept every output on every cycle: ``sequences`` read 0 failures, and
+  a lockstep run of the former RTL beside the new one with random inputs and ``rst_n`` pulses (four
+  seeds of 200 000 cycles with the product's counts and four of 400 000 with shortened ones) found no
+  difference in the nine outputs. This is simulation, not a formal proof.
+- After the clock gates were merged, the ``logic`` bench read 14 held values 3 to 6 mV short. The
+  model's integrator decayed over the whole elapsed step after a hit was added, and the gated
+  controller leaves the model at rest for longer, so the first step after a hit could span up to
+  200 ns. The model now decays over the step before it adds the hit, and the bench reads 0 failures.
+- ``cell`` is a keyword for Yosys's slang front end, so the clock gate's instance is ``kit_gate``.
+

@@ -25,7 +25,7 @@ First review
      - serious
      - A constant bleed of about 5 nA, not 20 to 50 nA, which gives the loop an idle point and takes
        about 0.4 mV off the storage between the peak and the hold at every amplitude.
-     - ``function`` and ``function_typ`` rows, ``model_agreement`` (pending)
+     - ``function`` and ``function_typ`` rows, ``model_agreement`` row
    * - R2
      - A reset to ground fights the peak detector's own loop, and the storage overshoots by 0.3 V at
        release.
@@ -180,20 +180,23 @@ The first cut was read as waveforms at tt, run at crossed corners and over 8 mis
        refreshes and fell by 0.44 V over ten refreshes at slow_cold.
      - serious
      - A low-Vt diode with a standing load and three open cycles a refresh.
-     - ``refresh_drive`` row (slow_cold, fast_hot) on the ``refresh`` deck; ``refresh_small`` and
-       ``refresh_full`` rows from ``inl``
+     - ``refresh_drive`` row (slow_cold, fast_hot) on the ``refresh`` deck, and the same deck at the six
+       crossings after the diode was widened again; ``refresh_small`` and ``refresh_full`` rows from
+       ``inl``
    * - C4
      - A 1.6 fC hit was carried at 85.1 % at fast_hot, with a 1.43 mV pedestal.
      - serious
      - A dummy a little over the switch's size, the switch's control nets kept away from its bottom
        plate in the layout, and wider OTA loads in the peak detector, which capture the step faster.
-     - ``function`` and ``carried_mismatch`` rows
+     - ``function`` row; ``carried_mismatch`` row, met after the peak detector's reset feed-forward
+       went from 4 to 3 uA (design notes)
    * - C5
      - A 16 fC hit leaves the channel dead for about 17 us, which nothing printed.
      - minor
      - ``inl`` prints the dead time at 1.6 and 16 fC, and the ``hit_rate`` bench runs a settled train
        at the rate that the dead time allows.
-     - ``hit_rate_threshold`` and ``hit_rate_step`` rows
+     - ``hit_rate_threshold`` (out of reach after three attempts, in ``signoff/pending``) and
+       ``hit_rate_step`` rows
    * - C6
      - The reference rose 3.1 mV on a 16 fC edge before its switch opened.
      - minor
@@ -235,10 +238,71 @@ The first cut was read as waveforms at tt, run at crossed corners and over 8 mis
    * - P6
      - The model agreement must compare held steps, not absolute outputs.
      - minor
-     - Taken into the model bench.
-     - ``model_agreement`` (pending)
+     - The model bench compares the held step, ``aout`` at readout start less the follower's idle
+       level, on the model and on the transistors.
+     - ``model_agreement`` row
    * - P7
      - An edge in the three warning cycles before a refresh is held while ``busy`` is high.
      - minor
-     - The datasheet and the logic bench will define ``busy`` with that window.
-     - ``controller_sequences`` row; logic bench (pending)
+     - The controller note and the datasheet define ``busy`` with that window, and the logic bench
+       checks that definition every cycle.
+     - ``controller_sequences`` and ``logic_bench`` rows
+
+Review of the model, the logic and the flow
+-------------------------------------------
+
+The model, the controller's bench and its flow were read against the plan once each ran, and the long
+records were run on the model (``make model-records``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The plan gave the controller about 20 uW at 50 MHz. The stock flow gave 177.6 uW, and with the
+       channel's 408 uW the sum passes the 450 uW of the power row.
+     - serious
+     - Clock gates on the idle register groups, a smaller count and a smaller clock tree: 49.8 uW from
+       the routed netlist in typical use. Still 8 uW over the share, after three attempts.
+     - ``controller_power`` row (out of reach, in ``signoff/pending``); the goal
+       ``channel_and_controller_power_uw`` records the sum
+   * - M2
+     - After a one-cycle drop of ``sel`` during a hold, ``boost`` came one cycle late.
+     - minor
+     - ``sel_seen`` is cleared while ``sel`` is low.
+     - ``logic_bench`` row
+   * - M3
+     - A ``rst_n`` pulse during a hit's tail arms the channel with the tail still on the
+       preamplifier, and the follower's idle level stays at the tail until the next refresh, so a
+       step taken against it reads short (13 % at 1.78 fC, logic bench seed 8).
+     - minor
+     - None yet: a quiet wait after every reset would move every bench's first arming. The datasheet
+       states it.
+     - ``logic`` bench with ``+seed=8`` (a listed miss, outside CI)
+   * - M6
+     - A hit whose charge arrives late in the release cycle, with the charger off, reached the
+       synchroniser's output after the three checking cycles and was held partly captured (logic bench,
+       seed 2).
+     - serious
+     - Five checking cycles.
+     - ``logic_bench`` row; seed 2 outside CI
+   * - M4
+     - An idle channel refreshes every 277 cycles with ``busy`` high for 24, so 9 % of hits are lost
+       at any rate, on top of the dead time (model records: 14.3 % lost at 5 kHz against 5.4 % from
+       the dead time alone).
+     - minor
+     - None: the refresh keeps the switch's gate drive. The datasheet gives the loss against rate.
+     - ``doc/model_records.rst``
+   * - M5
+     - A ``rst_n`` released before the preamplifier had settled after power-up left the discriminator
+       high, and no reset cleared it.
+     - serious
+     - A long-reset timer in the discriminator joins the reference to the output while ``hit`` is high.
+       ``rst_n`` must stay low 30 us after the supply ramp.
+     - ``power_up_reset`` and ``power_up_reference`` rows from ``startup``
+

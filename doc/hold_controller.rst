@@ -39,8 +39,10 @@ recovery alike. The switch first stays open while its bootstrap capacitor rechar
 the peak detector is still in reset, so the hold capacitor is cleared to the baseline together with the
 storage. In the release cycle the peak detector leaves reset with its charger still off, and it
 tracks from the next cycle on. The channel re-arms only if the synchronised discriminator is low in all
-three checking cycles, because an edge during the reset would leave a stale peak. Otherwise it goes on
-to the recovery wait.
+five checking cycles, because an edge during the reset would leave a stale peak. Otherwise it goes on
+to the recovery wait. Five cycles cover a hit whose charge arrives late in the release cycle, while the
+charger is still off: its edge comes up to about 25 ns after the charge and then passes the two-stage
+synchroniser.
 
 ========== ================================== ======= ========== ========== ========= ========
 State      Length in clock cycles             ``trk`` ``pd_rst`` ``pd_off`` ``valid`` ``busy``
@@ -49,7 +51,7 @@ reset      while ``rst_n`` is low, and 2 more 0       1          0          0   
 opening    3                                  0       1          0          0         1
 clearing   12                                 1       1          0          0         1
 release    1                                  1       0          1          0         1
-checking   3, left for waiting on ``disc``    1       0          0          0         1
+checking   5, left for waiting on ``disc``    1       0          0          0         1
 armed      253, left for window on an edge    1       0          0          0         0
 warning    3, left for window on an edge      1       0          0          0         1
 window     4                                  1       0          0          0         1
@@ -78,7 +80,7 @@ readout                        until a counted ``ack`` edge, first sampled at ed
 recovery wait                  until the synchronised discriminator has been low for 300 cycles in a row
                                (6 us), counted from the end of the readout and restarted by every high
                                cycle
-reset sequence                 19 cycles (opening, clearing, release, checking), then armed
+reset sequence                 21 cycles (opening, clearing, release, checking), then armed
 ============================== =========================================================================
 
 An ``ack`` edge counts if the synchroniser shows it while the controller holds, so an edge first sampled
@@ -86,9 +88,9 @@ one clock edge before ``valid`` rises still releases the hold, and an earlier on
 that is already high then must fall and rise again. Edges after the release are ignored.
 
 While the channel idles armed it refreshes every 256 cycles: after 253 armed cycles and 3 warning cycles
-the reset sequence runs, and the channel is armed again 19 cycles later. A refresh therefore comes every
-275 cycles (5.5 us), with ``busy`` high for 22 of them. After ``rst_n`` rises the channel is armed at the
-22nd rising clock edge.
+the reset sequence runs, and the channel is armed again 21 cycles later. A refresh therefore comes every
+277 cycles (5.54 us), with ``busy`` high for 24 of them. After ``rst_n`` rises the channel is armed at the
+24th rising clock edge.
 
 Busy
 ----

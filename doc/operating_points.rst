@@ -71,8 +71,8 @@ Headroom
   device or in a well tied to its own source or to the boosted plate, and the largest voltage across any
   terminal pair of the drawn switch is 1.917 V, at fast_hot (the ``switch_stress`` row).
 - The bootstrap capacitor charges to ``vddl``, a low-Vt diode with a standing load below the supply, so
-  the switch's gate drive is 1.09 to 1.58 V over the corners and changes by at most 23 mV after ten
-  refreshes at slow_cold and fast_hot.
+  the switch's gate drive is 1.09 to 1.58 V over the corners and changes by at most 7.1 mV after ten
+  refreshes at slow_cold and fast_hot (``refresh`` with the wider diode).
 - The pedestal of the switch is -0.3 to +0.4 mV over the corners (``carried``), under 2 % of a
   1.6 fC step. It is not exactly constant over the signal range, because the dummy's gate swing is
   fixed while the switch's gate follows the signal, so the dummy's charge changes with the level of the
@@ -140,13 +140,13 @@ same ``make crossings``. Every figure is held to the limit of its row.
      - 1.254
      - 1.379
      - 1.859
-   * - Gate drive change after ten refreshes (mV)
-     - -42.6 (missed)
-     - -31.7 (missed)
-     - -17.0
-     - -14.8
-     - -50.4 (missed)
-     - -27.9 (missed)
+   * - Gate drive change after ten refreshes (mV), with the wider diode
+     - -9.3
+     - -6.9
+     - -2.4
+     - -0.1
+     - -13.7
+     - -8.0
    * - Carried 1.6 fC step, no noise (%)
      - 95.6
      - 92.1
@@ -196,7 +196,8 @@ What failed, and what was done:
   48 deg there, after the charger and storage changes in the design notes.
 - The follower's headroom and the switch stress at ss, 1.62 V, 0 C with low passives are mended and
   kept as rows of ``signoff/akips_crossing.toml``.
-- The gate drive after ten refreshes falls by more than the 25 mV that the project's row asks at
-  slow_cold and fast_hot at four crossings, at most 50.4 mV at ss, 1.62 V, 70 C with low passives. At
-  the locked corners the holds after a refresh stay within 0.07 % of full scale of the first hold, so the
-  held value is far less sensitive than the row. This is listed in ``signoff/pending``.
+- The gate drive after ten refreshes fell by more than the 25 mV that the project's row asks at
+  slow_cold and fast_hot at four crossings, at most 50.4 mV at ss, 1.62 V, 70 C with low passives. The
+  switch's inner-supply diode is now three times wider again, and the row of the table above comes
+  from ``refresh`` runs at each crossing with that diode on the extracted core, after the rest of the
+  table: the drive changes by 13.7 mV at most.

@@ -6,7 +6,7 @@ module akips_holdctl #(
   parameter int WARN         = 3,    // busy ahead of a refresh
   parameter int OPEN         = 3,    // switch open, bootstrap capacitor recharging
   parameter int CLEAR        = 12,   // switch closed, hold capacitor reset with the storage
-  parameter int CHECK        = 3,    // discriminator must stay low this long after a reset
+  parameter int CHECK        = 5,    // discriminator must stay low this long after a reset
   parameter int QUIET        = 300,  // discriminator low before the recovery reset
   parameter int TIMEOUT      = 500,  // cycles of valid without ack
   parameter int BOOST        = 2,    // cycles of extra follower current after sel

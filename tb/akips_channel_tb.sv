@@ -6,7 +6,7 @@ module akips_channel_tb;
   localparam real PERIOD         = 20.0;
   localparam int  OPEN_CYCLES    = 3;
   localparam int  CLEAR_CYCLES   = 12;
-  localparam int  CHECK_CYCLES   = 3;
+  localparam int  CHECK_CYCLES   = 5;
   localparam int  ARMED_CYCLES   = 253;
   localparam int  WARN_CYCLES    = 3;
   localparam int  WINDOW_CYCLES  = 4;
