@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -22,6 +23,9 @@ FIRST_HIT = 1.0e-6
 AFTER_REFRESH = 6.5e-6
 ACK_NS = 200
 LONGEST = 60e-6
+
+# Parallel ngspice runs, each on one thread.
+WORKERS = 3
 
 # TIME STEP
 # The controller's outputs leave 12 ns after the clock edge, more than the 10 ns step limit, because
@@ -163,60 +167,67 @@ def main():
     (folder / "kit_cells.spice").write_text("".join(measure.kit_cell(library, name) for name in KIT_CELLS))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # CHARGE SWEEP
-    steps = []
-    stress = []
-    results = {}
-    # The 1.6 fC hit is read out late as well, as the reference of the pile-up case below.
+    # RUNS
+    # Each ngspice run takes one thread. Only the re-arm and reset cases wait for the 16 fC run, whose
+    # re-arm time places their second hit.
     late = FIRST_HIT + 1.0e-6
-    for charge in CHARGES_FC + [ABOVE_RANGE_FC]:
-        park = "0.2" if charge >= 8.0 else None
-        name = f"hit_{charge:g}fc".replace(".", "p")
-        timing = {"ack_ns": 1000, "late": late} if charge == CHARGES_FC[0] else {}
-        figures = run(folder, name, [(charge, FIRST_HIT)], 2, park=park, nodes=nodes, **timing)
-        results[charge] = figures
-        stress.append((figures["stress"][0], name, figures["stress"][1]))
-        if charge in CHARGES_FC:
-            steps.append(figures["aout1"] - figures["fol0"])
+    second = FIRST_HIT + 0.4e-6
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # The 1.6 fC hit is read out late as well, as the reference of the pile-up case below.
+        sweep = {}
+        for charge in CHARGES_FC + [ABOVE_RANGE_FC]:
+            park = "0.2" if charge >= 8.0 else None
+            name = f"hit_{charge:g}fc".replace(".", "p")
+            timing = {"ack_ns": 1000, "late": late} if charge == CHARGES_FC[0] else {}
+            sweep[charge] = pool.submit(run, folder, name, [(charge, FIRST_HIT)], 2, park=park, nodes=nodes, **timing)
+
+        # SECOND HIT DURING A HOLD
+        # The 16 fC hit comes after readout start and well before ack. The buffer output just before ack
+        # is compared with that of a lone 1.6 fC hit read out the same way, so slow settling cancels.
+        pileup_run = pool.submit(run, folder, "pileup", [(1.6, FIRST_HIT), (16.0, second)], 2, nodes=nodes,
+                                 ack_ns=1000, late=late)
+
+        # HOLDS AFTER A REFRESH
+        # The hit comes after the first idle refresh, so the bootstrap capacitor was last charged by a
+        # refresh and not by the reset sequence. Each held value is compared with that of the first hold
+        # after rst_n. The idle level before the hit is not, because at the slow corners the storage is
+        # still settling from the refresh by a few tenths of a mV, which no readout sees.
+        refresh_runs = {}
+        for charge in (CHARGES_FC[0], FULL_SCALE_FC):
+            name = f"refresh_{charge:g}fc".replace(".", "p")
+            park = "0.2" if charge >= 8.0 else None
+            refresh_runs[charge] = pool.submit(run, folder, name, [(charge, AFTER_REFRESH)], 3, park=park,
+                                               nodes=nodes, rearm=3)
+
+        # HIT AT RE-ARM AFTER FULL SCALE, AND RESET DURING A FULL-SCALE HOLD
+        full = sweep[FULL_SCALE_FC].result()
+        rearm = full["t_rearm"] + 2 * CYCLE
+        rearm_run = pool.submit(run, folder, "rearm", [(16.0, FIRST_HIT), (1.6, rearm)], 3, samples=2,
+                                lost_ok=True, nodes=nodes)
+        pulse = (FIRST_HIT + 0.5e-6, 1.0e-6)
+        after = full["t_rearm"] + 1.0e-6
+        reset_run = pool.submit(run, folder, "reset", [(16.0, FIRST_HIT), (1.6, after)], 2, pulses=[pulse],
+                                samples=2, lost_ok=True, nodes=nodes)
+
+        results = {charge: job.result() for charge, job in sweep.items()}
+        cases = {"pileup": pileup_run.result(), "rearm": rearm_run.result(), "reset": reset_run.result()}
+        refreshes = {charge: job.result() for charge, job in refresh_runs.items()}
+
+    stress = [(figures["stress"][0], f"hit_{charge:g}fc".replace(".", "p"), figures["stress"][1])
+              for charge, figures in results.items()]
+    stress += [(figures["stress"][0], name, figures["stress"][1]) for name, figures in cases.items()]
+    stress += [(figures["stress"][0], f"refresh_{charge:g}fc".replace(".", "p"), figures["stress"][1])
+               for charge, figures in refreshes.items()]
+
+    steps = [results[charge]["aout1"] - results[charge]["fol0"] for charge in CHARGES_FC]
     full_scale = steps[CHARGES_FC.index(FULL_SCALE_FC)]
     inl = measure.best_fit_inl(CHARGES_FC, steps, FULL_SCALE_FC)
     isolated = steps[0]
-
-    # SECOND HIT DURING A HOLD
-    # The 16 fC hit comes after readout start and well before ack. The buffer output just before ack is
-    # compared with that of a lone 1.6 fC hit read out the same way, so slow settling cancels.
-    second = FIRST_HIT + 0.4e-6
-    alone = results[CHARGES_FC[0]]
-    figures = run(folder, "pileup", [(1.6, FIRST_HIT), (16.0, second)], 2, nodes=nodes, ack_ns=1000, late=late)
-    stress.append((figures["stress"][0], "pileup", figures["stress"][1]))
-    pileup = 100 * (figures["aout_late"] - alone["aout_late"]) / full_scale
-
-    # HIT AT RE-ARM AFTER FULL SCALE
-    rearm = results[FULL_SCALE_FC]["t_rearm"] + 2 * CYCLE
-    figures = run(folder, "rearm", [(16.0, FIRST_HIT), (1.6, rearm)], 3, samples=2, lost_ok=True, nodes=nodes)
-    stress.append((figures["stress"][0], "rearm", figures["stress"][1]))
-    rearm_error = held_error(figures["aout2"], results[1.6]["fol0"], isolated, full_scale, "rearm")
-
-    # RESET DURING A FULL-SCALE HOLD
-    pulse = (FIRST_HIT + 0.5e-6, 1.0e-6)
-    late = results[FULL_SCALE_FC]["t_rearm"] + 1.0e-6
-    figures = run(folder, "reset", [(16.0, FIRST_HIT), (1.6, late)], 2, pulses=[pulse], samples=2, lost_ok=True,
-                  nodes=nodes)
-    stress.append((figures["stress"][0], "reset", figures["stress"][1]))
-    reset_error = held_error(figures["aout2"], results[1.6]["fol0"], isolated, full_scale, "reset")
-
-    # HOLDS AFTER A REFRESH
-    # The hit comes after the first idle refresh, so the bootstrap capacitor was last charged by a
-    # refresh and not by the reset sequence. Each held value is compared with that of the first hold
-    # after rst_n. The idle level before the hit is not, because at the slow corners the storage is
-    # still settling from the refresh by a few tenths of a mV, which no readout sees.
-    refreshed = {}
-    for charge in (CHARGES_FC[0], FULL_SCALE_FC):
-        name = f"refresh_{charge:g}fc".replace(".", "p")
-        park = "0.2" if charge >= 8.0 else None
-        figures = run(folder, name, [(charge, AFTER_REFRESH)], 3, park=park, nodes=nodes, rearm=3)
-        stress.append((figures["stress"][0], name, figures["stress"][1]))
-        refreshed[charge] = 100 * (figures["aout1"] - results[charge]["aout1"]) / full_scale
+    pileup = 100 * (cases["pileup"]["aout_late"] - results[CHARGES_FC[0]]["aout_late"]) / full_scale
+    rearm_error = held_error(cases["rearm"]["aout2"], results[1.6]["fol0"], isolated, full_scale, "rearm")
+    reset_error = held_error(cases["reset"]["aout2"], results[1.6]["fol0"], isolated, full_scale, "reset")
+    refreshed = {charge: 100 * (figures["aout1"] - results[charge]["aout1"]) / full_scale
+                 for charge, figures in refreshes.items()}
 
     worst = max(stress)
     top = results[FULL_SCALE_FC]

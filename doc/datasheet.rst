@@ -31,7 +31,7 @@ Pin                      Type       Description
 ``in``                   analog in  sensor electrode, the outer plate of the 5 pF coupling capacitor
 ``thr[5:0]``             digital in threshold code, static; trimmed once per channel
 ``clk``                  digital in 50 MHz
-``rst_n``                digital in asynchronous reset, active low
+``rst_n``                digital in asynchronous reset, active low; low for 30 us after power-up
 ``sel``                  digital in the ADC sequencer grants the shared input, synchronous to ``clk``
 ``ack``                  digital in readout done, asynchronous, acts on a rising edge
 ``hit``                  digital out discriminator, for the TDC
@@ -54,59 +54,155 @@ sensor                         500 fF with routing, up to 0.6 nA of leakage, bia
 input range                    1.6 to 16 fC (electrons collected)
 clock                          50 MHz
 shared ADC input               2 pF, may be left anywhere in 0.2 V to ``vdd`` - 0.3 V by another channel
+threshold code                 16 to 63 usable; the trim picks 6 to 47 over corners and mismatch
+reset after power-up           ``rst_n`` low for at least 30 us after ``vdd`` has reached 1.62 V
 ============================== ===================================================================
 
 Operation
 ---------
 
 While the channel is armed, the hold capacitor tracks the peak detector through the closed switch. A
-hit's discriminator edge passes a two-stage synchroniser, then a peak window of four cycles lets the
-peak detector capture the preamplifier's peak, and the switch opens 6 to 7 cycles (120 to 140 ns) after
-the edge. ``valid`` rises with the opening. When the ADC sequencer raises ``sel``, the select switch puts
-the follower onto the shared input with extra current (``boost``) for two cycles, and the value must be
-sampled no earlier than three cycles (60 ns) after ``sel``. An ``ack`` edge ends the readout; without
-one the hold is released after 500 cycles and ``timeout`` is raised.
+hit's discriminator edge passes a two-stage synchroniser, a peak window of four cycles lets the peak
+detector capture the preamplifier's peak, and the switch opens 6 to 7 cycles (120 to 140 ns) after the
+edge. ``valid`` rises with the opening. When the ADC sequencer raises ``sel``, the select switch puts the
+follower onto the shared input with extra current (``boost``) for two cycles. An ``ack`` edge ends the
+readout; without one the hold is released after 500 cycles and ``timeout`` is raised.
 
-The channel then waits until the discriminator has been low for 300 cycles (6 us), so the preamplifier's
-tail has decayed, and runs its reset sequence (switch open while the bootstrap capacitor recharges, then
-closed with the peak detector in reset, then released). It is armed again 19 cycles later. An idle channel
-refreshes in the same way every 256 cycles, with ``busy`` high for 22 of every 275 cycles.
-
-The dead time of a hit, from the hit to the next arming, grows with the charge because the
-preamplifier's feedback device discharges a large hit at a limited rate:
-
-.. include:: dead_time.rst
+The channel then waits until the discriminator has been low for 300 cycles (6 us), so that the
+preamplifier's tail has decayed, and runs its reset sequence: the switch opens while the bootstrap
+capacitor recharges, closes with the peak detector in reset, and the peak detector is released. The
+channel is armed again 21 cycles later if the discriminator stayed low. An idle channel refreshes in the
+same way every 256 cycles.
 
 ``busy`` is low exactly while the controller is armed. A discriminator edge is judged by ``busy`` as it
-stands after the second rising clock edge that follows the edge. The edge is held if ``busy`` is low
-then, and also in the three warning cycles before a refresh, where ``busy`` is already high but the edge
-is still held and the refresh is dropped. Every other edge is lost and never reaches ``valid``. The
-controller's states and cycle counts are in the hold controller note.
+stands after the second rising clock edge that follows the edge: it is held if ``busy`` is low then, and
+also in the three warning cycles before a refresh, where ``busy`` is already high but the edge is held as
+usual and the refresh is dropped. Every other edge is lost and never reaches ``valid``. The hold
+controller note gives every state and cycle count.
 
-After power-up ``rst_n`` must be held low until the preamplifier has settled, as given under reset below.
+Timing
+------
+
+======================================= ============================================================
+Interval                                Value
+======================================= ============================================================
+hit to switch opening, ``valid``        6 to 7 clock cycles (120 to 140 ns)
+``sel`` to sampling                     at least 3 cycles (60 ns); 4 cycles (80 ns) for 0.1 % of full
+                                        scale at every corner
+settling of the shared input to 0.1 %   49 ns at tt, 62 ns at slow_cold and slow_hot, 72 ns at fast_hot,
+of full scale from the far end          from ``sel``
+dead time, 1.6 fC hit                   8.5 us at tt (8.0 to 9.0 us over the corners)
+dead time, 16 fC hit                    15.3 us at tt (13.6 to 17.5 us over the corners)
+refresh                                 every 277 cycles (5.54 us) while idle, ``busy`` high for 24
+reset to armed                          24 rising clock edges after ``rst_n`` rises
+======================================= ============================================================
+
+The dead time runs from the hit to the next arming, with ``ack`` 200 ns after ``sel``. It grows with the
+charge because the preamplifier's feedback device discharges a large hit at a limited rate (about
+33 mV/us at tt), and over mismatch the discriminator can stay high for up to 30 us after a 16 fC hit at
+slow_cold. Together with the refresh, which keeps the switch's gate drive, it sets the loss of hits
+against rate:
+
+============== ================================ ======================================
+Rate (kHz)     Lost, model with the controller  Non-paralysable dead time alone
+============== ================================ ======================================
+LOSS_TABLE
+============== ================================ ======================================
 
 Results
 -------
 
+Every row of the specification and of the project, with its figure at each corner, from the signoff run
+of 2026-12-21 on commit ``37395d9`` (``signoff run signoff/akips.toml``). "transistors" means the
+schematic blocks with the peak detector, the switch and the hold capacitor simulated from their drawn,
+capacitance-extracted layout wherever a bench includes them, with estimated wire loads elsewhere;
+"model" the real-number model against the same transistors; "RTL" the controller's Icarus benches;
+"routed netlist" the controller after the stock OpenROAD flow. Rows with mismatch samples give the range
+over 20 samples at each corner. Stretch rows gate nothing. The table is written by ``doc/plots.py`` from
+that run.
+
 .. include:: results.rst
 
-The figures come from the run named under Curves. "transistors" means the schematic blocks with the
-peak detector, the switch and the hold capacitor simulated from their drawn, capacitance-extracted layout
-wherever a bench includes them; "model" the real-number model against the same transistors; "RTL" the
-controller's Icarus benches; and "routed netlist" the controller after the stock OpenROAD flow. Rows
-with samples give the range over 20 mismatch samples at each corner. Stretch rows gate nothing.
+The drawn core passes both DRC decks and LVS (``signoff/akips_core.toml``), and a full-scale hold on the
+extracted core droops 0.19 mV over 5 us at fast_hot (``core_droop``, 2 mV allowed). At ss, 1.62 V, 0 C with low resistors and
+capacitors, where the levels sit highest, INL and the carried step hold their rows
+(``signoff/akips_crossing.toml``). The six crossed corners are in the operating-point notes.
 
 Power
 -----
 
-.. include:: power.rst
+================================ ============ =====================================================
+Part                             Power, tt    Source
+================================ ============ =====================================================
+channel transistors, 1.8 V       412 uW       ``channel`` bench, idle and armed (294 to 599 uW over
+                                              the corners)
+hold controller, 50 MHz          47 uW        ``flow`` bench, routed netlist in typical use
+together                         459 uW       goal ``channel_and_controller_power_uw``
+================================ ============ =====================================================
+
+The transistors meet the specification's 450 uW. With the controller the channel draws 459 uW, 9 uW over
+that budget (``controller_power`` row, out of reach after three attempts). Under OpenSTA's default
+activity, which opens the clock gates half of the time, the controller reads about 300 uW.
 
 Curves
 ------
 
-.. include:: curves.rst
+Each plot is written by ``doc/plots.py`` from the run named under Results, and the threshold plot from
+``make curves`` (the ``dac`` deck at the four corners) on the same commit.
+
+.. figure:: held_amplitude.png
+
+   Held step at ``aout`` against charge at readout start, and its distance from the best-fit line in %
+   of the step at 16 fC (``inl`` bench, four corners).
+
+.. figure:: noise_spectrum.png
+
+   Output noise density of the preamplifier with the 500 fF sensor (``preamp`` bench, ``.noise``). The
+   ENC is 260 e- at tt and 302 e- at slow_hot.
+
+.. figure:: dead_time.png
+
+   Dead time against charge: the model at tt (line) and the transistors at 1.6 and 16 fC (``inl``
+   bench, four corners).
+
+.. figure:: threshold_dac.png
+
+   Threshold against the DAC code, from a slow input ramp through the trip point, converted with each
+   corner's gain (``dac`` deck, ``make curves``). Below code 16 the threshold falls under the
+   hysteresis and the discriminator latches at rest.
+
+.. figure:: akips_core.png
+
+   The drawn core: peak detector, bootstrapped switch and hold capacitor (``make layout-png``).
+
+Model
+-----
+
+``model/akips_channel_model.sv`` is a real-number model of the channel with the ports of
+``akips_channel``: ``in`` is the charge delivered so far in fC, and ``aout`` a real voltage. Its
+parameters come from block runs at the corner given (``model`` bench): the preamplifier's gain, full
+scale, rise, decay and slew; the discriminator's trip point, LSB, hysteresis and delay; the peak
+detector's offset, capture gain and deficit; the switch's pedestal and droop; the follower's gain and
+offset and the shared input's slew and settling. At tt its held step agrees with the transistors within
+0.48 % at 1.6, 4.8, 8, 11.2 and 16 fC. The records too long for CI (100-point linearity, hit arrival
+against the clock, dead time and hit trains) are run on the model by ``make model-records`` and kept in
+the model records.
 
 Limitations
 -----------
 
-.. include:: limitations.rst
+- A settled train of 16 fC hits at 58.8 kHz raises the threshold by 535 e- at tt (project row: 200 e-).
+  The reference filter takes up the tails below the threshold and a charge from each hit. Out of reach
+  with this reference filter after three attempts.
+- The controller draws 47 uW, 9 uW over its share of the 450 uW (above).
+- ``rst_n`` pulsed while a hit's tail is still up (in the hold or the recovery wait, below the
+  threshold) arms the channel on the tail. The follower's idle level stays at the tail's level, and the
+  reference can take up the tail, until the next refresh or for up to the reference filter's 1 ms. Pulse
+  ``rst_n`` only with ``busy`` low, or expect the next few holds to be off by up to the tail's level.
+- A refresh every 5.54 us keeps ``busy`` high 8.7 % of the time while idle, so that share of hits is
+  lost at any rate.
+- At the slow and fast corners the shared input is within 0.1 % of full scale only 62 to 72 ns after
+  ``sel``. The rows are taken at 60 ns, where the rest of the settling is part of each held value;
+  sampling at 80 ns leaves less than 0.1 % at every corner.
+- After power-up ``rst_n`` must stay low for 30 us; a discriminator left high by a shorter reset is
+  cleared by a reset of 13 us or more.

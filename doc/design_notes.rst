@@ -407,7 +407,7 @@ Model
   pedestal grows with the held level (-0.23 mV at 1.6 fC, -0.63 mV at 16 fC at readout start), which
   a single average misplaced at both ends. The integrator now also takes the decay until the peak,
   the sag acts only with the charger off, and the pedestal has an offset and a slope. The model then
-  agrees within 0.39 % at the five charges.
+  agrees within 0.39 % at the five charges (0.48 % in the last signoff run).
 - The storage's droop within the peak window could not be measured apart from the capture, because
   at 16 fC the storage still rises 1.8 mV in the last 60 ns of the window. The capture's gain and
   deficit are taken at the window's end, so they hold it.
@@ -488,7 +488,10 @@ Controller power
   150 ps allowed for clocks, so the tree went back to 2x and 4x buffers: 49.8 uW. What is left is the
   free-running tree (TritonCTS builds a root and two leaves even for nine sinks, about 13 uW), the
   five registers that must see every clock (the discriminator synchroniser and the low count bits,
-  about 14 uW) and the four gates (about 5.6 uW). The row stays open with these attempts.
+  about 14 uW) and the four gates (about 5.6 uW). In the last signoff run the controller reads 46.8 uW,
+  and the channel's transistors 412 uW since the discriminator's long-reset timer and the switch's wider
+  diode load, which leave 37 uW (the row's limit now). The row stays open with these attempts, each
+  recorded in ``doc/attempts``.
 - OpenSTA's default activity gives each gate's enable a duty near one half, and under it the gated
   controller reads 309 uW, more than the ungated one. The flow's figure therefore comes from the
   routed netlist run in Icarus in typical use (armed, a hit every 50 us, ``ack`` 1 us after ``sel``),

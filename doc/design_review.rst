@@ -267,8 +267,9 @@ records were run on the model (``make model-records``).
      - The plan gave the controller about 20 uW at 50 MHz. The stock flow gave 177.6 uW, and with the
        channel's 408 uW the sum passes the 450 uW of the power row.
      - serious
-     - Clock gates on the idle register groups, a smaller count and a smaller clock tree: 49.8 uW from
-       the routed netlist in typical use. Still 8 uW over the share, after three attempts.
+     - Clock gates on the idle register groups, a smaller count and a smaller clock tree: 46.8 uW from
+       the routed netlist in typical use in the last run, 10 uW over the 37 uW that the channel's
+       412 uW leaves, after three attempts.
      - ``controller_power`` row (out of reach, in ``signoff/pending``); the goal
        ``channel_and_controller_power_uw`` records the sum
    * - M2

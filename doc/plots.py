@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import json
 import re
 import subprocess
 import sys
@@ -148,8 +147,10 @@ def results(run):
     for config in (ROOT / "signoff" / "akips.limits.toml", ROOT / "signoff" / "akips.toml"):
         with open(config, "rb") as handle:
             rows += tomllib.load(handle).get("spec", [])
-    report = json.loads((run / "report.json").read_text())
-    verdicts = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    statuses = {}
+    for line in (run / "spec" / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        statuses[cells[0]] = cells[-1]
     values = {}
     with open(run / "spec" / "values.csv") as handle:
         for line in csv.DictReader(handle):
@@ -168,10 +169,9 @@ def results(run):
                 cells.append(f"{found[0]:.4g}")
             else:
                 cells.append(f"{min(found):.4g} to {max(found):.4g}")
-        item = verdicts.get(name, {})
-        status = {"pass": "met", "fail": "open" if item.get("pending") else "missed"}.get(item.get("status"), "")
-        if row.get("stretch"):
-            status += " (stretch)"
+        status = statuses.get(row.get("about", name), "not run").replace(" on the schematic", "")
+        if row.get("out_of_reach"):
+            status = "open, out of reach"
         source = SOURCE.get(row["figure"].split(".")[0], "transistors")
         table.append([name, limit_text(row)] + cells + [source, status])
     return table

@@ -1,40 +1,41 @@
 // Real-number model of one Akips channel, stepped in time.
 `timescale 1ns/1ps
-// The defaults are the model bench's at tt, on the schematic blocks with the extracted hold path.
+// The defaults are the model bench's at tt (signoff run of 2026-12-21, schematic blocks with the
+// extracted hold path).
 module akips_channel_model #(
   // PREAMPLIFIER
   parameter real BASELINE_V     = 0.5792,     // output at rest
   parameter real GAIN_MV_FC     = 14.42,      // peak step per fC at 1.6 fC
   parameter real FULL_SCALE_MV  = 233.9,      // peak step at 16 fC
-  parameter real RISE_NS        = 4.48,       // 10-90 % at 1.6 fC
+  parameter real RISE_NS        = 4.481,      // 10-90 % at 1.6 fC
   parameter real FALL_US        = 1.078,      // decay time constant of a small hit
   parameter real SLEW_MV_US     = 32.84,      // decay rate at the feedback device's current limit
 
   // DISCRIMINATOR
-  parameter real THRESHOLD_MV   = 7.401,      // trip point above the reference at code 32
-  parameter real LSB_MV         = 0.3073,     // threshold per DAC code
-  parameter real HYSTERESIS_MV  = 3.407,
-  parameter real DISC_DELAY_NS  = 21.21,      // from the trip point to hit
+  parameter real THRESHOLD_MV   = 7.307,      // trip point above the reference at code 32
+  parameter real LSB_MV         = 0.3309,     // threshold per DAC code
+  parameter real HYSTERESIS_MV  = 3.27,
+  parameter real DISC_DELAY_NS  = 21.26,      // from the trip point to hit
 
   // PEAK DETECTOR
-  parameter real PD_OFFSET_MV   = 6.294,      // storage less output while in reset
-  parameter real PD_GAIN        = 0.9948,     // captured step over the output's peak step
-  parameter real PD_DEFICIT_MV  = 0.7384,     // captured step falls this far short at every charge
+  parameter real PD_OFFSET_MV   = 6.312,      // storage less output while in reset
+  parameter real PD_GAIN        = 0.9947,     // captured step over the output's peak step
+  parameter real PD_DEFICIT_MV  = 0.7526,     // captured step falls this far short at every charge
   parameter real PD_TRACK_NS    = 2.0,        // tracking time constant while charging and in reset
   parameter real PD_SAG_V_S     = 3717,       // storage droop with the charger forced off
 
   // SWITCH AND HOLD CAPACITOR
   parameter real TRACK_NS       = 2.0,        // hold node after the storage while the switch is closed
-  parameter real PEDESTAL_MV    = -0.1859,    // hold step as the switch opens, at no held step
-  parameter real PEDESTAL_SLOPE = -0.001896,  // growth of the pedestal with the held step
-  parameter real DROOP_V_S      = 28.22,      // hold node drift while open
+  parameter real PEDESTAL_MV    = 0.02968,    // hold step as the switch opens, at no held step
+  parameter real PEDESTAL_SLOPE = -0.002008,  // growth of the pedestal with the held step
+  parameter real DROOP_V_S      = 33.56,      // hold node drift while open
 
   // FOLLOWER AND SHARED INPUT
   parameter real FOL_OFFSET_V   = 0.3415,     // follower output at a hold node of 0 V
   parameter real FOL_GAIN       = 0.9842,
   parameter real HEADROOM_V     = 0.17,       // follower output stops this far below vdd
   parameter real SLEW_V_US      = 25.47,      // shared 2 pF input slewing with the boost
-  parameter real SETTLE_NS      = 5.35,       // small-signal settling of the shared input
+  parameter real SETTLE_NS      = 5.193,      // small-signal settling of the shared input
 
   parameter real STEP_NS        = 1.0,        // while anything moves
   parameter real IDLE_NS        = 200.0       // longest step at rest
