@@ -1,6 +1,7 @@
 """Datasheet curves and results tables from a named signoff run of the Akips channel."""
 
 import argparse
+import os
 import csv
 import re
 import subprocess
@@ -209,8 +210,9 @@ def main():
     plot_dac(run, curves_run, out / "threshold_dac.png")
 
     table = results(run)
-    (out / "results.rst").write_text(rst_table(table) + "\n")
-    (out / "results.md").write_text(markdown_table(table) + "\n")
+    source = f"Written by doc/plots.py from the signoff run in {os.path.relpath(run.resolve(), ROOT)}."
+    (out / "results.rst").write_text(f".. {source}\n\n" + rst_table(table) + "\n")
+    (out / "results.md").write_text(f"<!-- {source} -->\n" + markdown_table(table) + "\n")
 
 
 if __name__ == "__main__":

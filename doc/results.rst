@@ -1,3 +1,5 @@
+.. Written by doc/plots.py from the signoff run in build/signoff/akips.
+
 ==========================  ================================  =================  ==============  ==============  ==============  ==============  ==================
 row                         limit                             tt                 slow_cold       slow_hot        fast_hot        from            status
 ==========================  ================================  =================  ==============  ==============  ==============  ==============  ==================

@@ -1,3 +1,4 @@
+<!-- Written by doc/plots.py from the signoff run in build/signoff/akips. -->
 | row | limit | tt | slow_cold | slow_hot | fast_hot | from | status |
 |---|---|---|---|---|---|---|---|
 | inl | ≤ 1 % of full scale | 0.1992 | 0.1532 | 0.2792 | 0.2772 | transistors | met |
