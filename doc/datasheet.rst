@@ -54,7 +54,8 @@ sensor                         500 fF with routing, up to 0.6 nA of leakage, bia
 input range                    1.6 to 16 fC (electrons collected)
 clock                          50 MHz
 shared ADC input               2 pF, may be left anywhere in 0.2 V to ``vdd`` - 0.3 V by another channel
-threshold code                 16 to 63 usable; the trim picks 6 to 47 over corners and mismatch
+threshold code                 0 to 63, set by a trim search per channel (6 to 47 over corners and
+                               mismatch); without mismatch, codes under 16 latch the discriminator
 reset after power-up           ``rst_n`` low for at least 30 us after ``vdd`` has reached 1.62 V
 ============================== ===================================================================
 
@@ -101,12 +102,21 @@ The dead time runs from the hit to the next arming, with ``ack`` 200 ns after ``
 charge because the preamplifier's feedback device discharges a large hit at a limited rate (about
 33 mV/us at tt), and over mismatch the discriminator can stay high for up to 30 us after a 16 fC hit at
 slow_cold. Together with the refresh, which keeps the switch's gate drive, it sets the loss of hits
-against rate:
+against rate. The table runs the model with the controller on 300 hits a rate, with charges uniform
+over 1.6 to 16 fC (model records); the last column is a non-paralysable dead time of the model's mean
+(11.4 us) alone. At low rates the difference is the refresh (8.7 % of the idle time); at high rates a
+hit in the recovery wait restarts it, so the dead time is partly paralysable.
 
 ============== ================================ ======================================
 Rate (kHz)     Lost, model with the controller  Non-paralysable dead time alone
 ============== ================================ ======================================
-LOSS_TABLE
+5              13.0 %                            5.4 %
+10             15.0 %                            10.2 %
+20             31.0 %                            18.6 %
+40             42.0 %                            31.4 %
+60             54.7 %                            40.7 %
+80             65.7 %                            47.7 %
+100            73.3 %                            53.3 %
 ============== ================================ ======================================
 
 Results
@@ -200,7 +210,7 @@ Limitations
   reference can take up the tail, until the next refresh or for up to the reference filter's 1 ms. Pulse
   ``rst_n`` only with ``busy`` low, or expect the next few holds to be off by up to the tail's level.
 - A refresh every 5.54 us keeps ``busy`` high 8.7 % of the time while idle, so that share of hits is
-  lost at any rate.
+  lost at any rate, and a hit in the recovery wait restarts the 6 us wait.
 - At the slow and fast corners the shared input is within 0.1 % of full scale only 62 to 72 ns after
   ``sel``. The rows are taken at 60 ns, where the rest of the settling is part of each held value;
   sampling at 80 ns leaves less than 0.1 % at every corner.

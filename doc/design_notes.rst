@@ -436,7 +436,8 @@ Controller bench
   ``logic`` bench (seed 8), and 3.3 mV (13 %) at 1.78 fC with the present controller (seed 8, a hit
   1.4 us after re-arm). The absolute held value carries only what is left of the tail at the hit.
   Waiting the 300 quiet cycles after every reset would avoid it but moves every bench's first arming
-  by 6 us. This is open, seed 8 is kept as a listed miss outside CI, and the datasheet states it.
+  by 6 us. This is open, seeds 6, 8 and 11 show it and are kept as listed misses outside CI, and the
+  datasheet states it.
 - A hit whose charge arrived late in the release cycle, with the charger still off, reached the
   synchroniser's output only after the three checking cycles, so the channel armed and then held a
   partly captured peak: 21.6 mV for 2.64 fC against 36.7 mV (``logic`` bench, seed 2). The

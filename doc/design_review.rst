@@ -284,7 +284,7 @@ records were run on the model (``make model-records``).
      - minor
      - None yet: a quiet wait after every reset would move every bench's first arming. The datasheet
        states it.
-     - ``logic`` bench with ``+seed=8`` (a listed miss, outside CI)
+     - ``logic`` bench with ``+seed=6``, ``8`` and ``11`` (listed misses, outside CI)
    * - M6
      - A hit whose charge arrives late in the release cycle, with the charger off, reached the
        synchroniser's output after the three checking cycles and was held partly captured (logic bench,

@@ -149,8 +149,14 @@ of ``rst_n`` or a change of ``sel``. Six cycles into ``rd`` the held step (the b
 follower's level before the hit) must lie within 1 mV plus 3 % of the step that the model's parameters
 give for the charge held. A run that misses a reset in any state, or any of the cases above, fails.
 
-CI runs the default seed, which reads 0 failures. Seeds 1 to 7 and 9 to 11 were also run by hand with the
-present controller and read 0 failures, except seed 2 before the check grew to five cycles (a hit in the
-release cycle held partly captured). Seed 8 keeps one failure as a listed miss: a ``rst_n`` pulse during
-a hit's tail arms the channel on the falling tail, and the next hold, 1.4 us later, reads 3.3 mV short
-of the step against the follower's level before it. The design notes give the cause.
+CI runs the default seed, which reads 0 failures. Seeds 2 to 11 were also run by hand with the present
+controller and model. Seeds 2 to 5 and 9 read 0 failures. Five are kept as listed misses, outside CI:
+
+- Seeds 6, 8 and 11: ``rst_n`` pulsed during a hit's tail, below the threshold, arms the channel on the
+  falling tail, and a later hold reads 3.3 to 4.0 mV short of the step against the follower's level
+  before it (the design notes give the cause).
+- Seeds 7 and 10: the run holds no edge in the warning cycles, so its coverage check fails. No output
+  was wrong.
+
+Before the check grew to five cycles, seed 2 held a hit whose charge arrived late in the release cycle
+partly captured.

@@ -116,7 +116,7 @@ def main():
     mean_dead = sum(dead.values()) / len(dead)
     rates = trains(train, mean_dead)
 
-    source = arguments.parameters or "the model's default parameters"
+    source = arguments.parameters or "the model's default parameters (the model bench's at tt)"
     text = [
         "Model records",
         "=============",
