@@ -88,6 +88,11 @@ ran at the two crossings that stress headroom and switch voltage most: ss, 1.62 
 passives in ``signoff/akips_crossing.toml`` (part of CI, ``SIGNOFF PASS``), and ff, 1.98 V, 0 C in the
 same ``make crossings``. Every figure is held to the limit of its row.
 
+That run came before the last changes to the peak detector (a smaller reset feed-forward), the switch (a
+wider inner-supply diode and load), the discriminator (a long-reset timer) and the controller (five
+checking cycles and clock gates). ``make crossings`` was not run again after them, except the ``refresh``
+row below, and ``signoff/akips_crossing.toml`` runs in CI on the present design.
+
 .. list-table::
    :header-rows: 1
 
