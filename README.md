@@ -159,20 +159,25 @@ Other targets:
 
 ## Run time
 
-The signoff run above took 32 minutes of wall time on 8 cores for `akips` (25 minutes of benches, then
-7 minutes of planted faults), with `akips_crossing` (16 minutes) and `akips_core` (under a minute) beside it.
-The `inl` and `model` benches have since run their ngspice runs three and four at a time, which shortens
-the benches' tail; the CI time of the last landing is in its log.
+`.ci/run` in a fresh clone with an empty `HOME` on 8 cores took 33.4 minutes on 2026-12-21 (commit
+`8a90bea`) and ended with `SIGNOFF OPEN` for `akips` (both failed rows are in
+`signoff/pending` as out of reach), and `SIGNOFF PASS` for `akips_core` and `akips_crossing`, with all five
+faults caught. That is over the 30-minute aim. The `akips` benches took 26 minutes with the two smaller
+configurations beside them, and the planted faults 7.2 more: the faults run side by side, but the fault
+caught by `recovered` reruns the `channel` bench at four corners two at a time (about 3.5 minutes each),
+while the other three end within 2 minutes. Shortening the `channel` deck, or running its four corners at
+once, is the first thing to do. A 2-core machine would take about 90 minutes, an estimate from the
+benches' CPU time.
 
-| bench | runs | CPU minutes |
+| bench | runs | minutes a run in that CI run (8 cores, loaded) |
 |---|---|---|
-| `trim` | 4 corners x 20 samples | about 40 |
-| `inl` | 4 corners, 14 whole-cycle runs each | about 32 |
-| `channel`, `refresh`, `carried`, `decay` | 4, 2, 20, 20 | about 23 |
-| `preamp`, `stability`, `startup`, `droop` | 4, 4, 4, 1 | about 7 |
-| `model`, `logic`, `flow`, `hit_rate`, `sequences` | 1 each | about 15 |
-| planted faults | 4, each at the corners of its row | about 12 |
-| `akips_crossing` | `inl` and `channel` at one crossing | about 14 |
+| `trim` | 4 corners x 20 samples | about 1 |
+| `inl` | 4 corners, 14 whole-cycle runs each, three at a time | about 11 |
+| `channel`, `refresh` | 4, 2 | 4 to 5 |
+| `carried`, `decay` | 20 samples each at tt | under 0.5 |
+| `preamp`, `stability`, `startup`, `droop` | 4, 4, 4, 1 | 1 to 3 |
+| `model`, `logic`, `flow`, `hit_rate`, `sequences` | 1 each | 2.3, 1.8, 5.4, 2.8, under 0.1 |
+| `akips_crossing` (`inl`, `channel`) | 1 each | 12 in all |
 
 ## Documents
 
