@@ -13,7 +13,8 @@ import measure  # noqa: E402
 ROOT = Path.cwd()
 CHARGES_FC = [1.6, 4.8, 8.0, 11.2, 16.0]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
-RTL = ["model/akips_channel_model.sv", "model/akips_model_hit.sv", "rtl/akips_holdctl.sv", "tb/akips_sequencer.sv"]
+RTL = ["model/akips_channel_model.sv", "model/akips_model_rig.sv", "model/akips_model_hit.sv", "rtl/akips_holdctl.sv",
+       "tb/akips_sequencer.sv"]
 
 # CHAIN TIMING
 # The controls follow the controller's sequence: open, clear, release, armed, then the window closes
@@ -45,6 +46,14 @@ HEADER = """* {name}
 .include {root}/benches/sensor.sp
 .include {root}/circuits/akips_channel.sp
 """
+
+
+def write_deck(folder, name, lines, figures):
+    """Ends a deck's control block by echoing its figures, and writes it to the run folder."""
+    lines = lines + ['echo "' + " ".join(f"{value} = $&{value}" for value in figures) + '"', ".endc", ".end", ""]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines))
+    return path
 
 
 def park_level(charge, vdd):
@@ -141,13 +150,8 @@ def chain_deck(folder, name, charge, threshold_v, park, small):
              "let error = abs(v(aout) - aout_final)",
              "meas tran t_in10 when error=10m cross=LAST from=$&t_rd to=$&final",
              "meas tran t_in1 when error=1m cross=LAST from=$&t_rd to=$&final",
-             f"meas tran t_fall when v(xch.out)=$&level_e fall=1 from={HIT:.5e}" if small else "",
-             "echo \"" + " ".join(f"{value} = $&{value}" for value in chain_figures(small)) + "\"",
-             ".endc",
-             ".end", ""]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines))
-    return path
+             f"meas tran t_fall when v(xch.out)=$&level_e fall=1 from={HIT:.5e}" if small else ""]
+    return write_deck(folder, name, lines, chain_figures(small))
 
 
 CHAIN_FIGURES = ["out0", "ref0", "store0", "hold0", "fol0", "out_peak", "t10", "t90", "t80", "t60", "t90_fall",
@@ -187,13 +191,8 @@ def ramp_deck(folder, name, code):
              "meas tran t_rise when v(hit)=0.9 rise=1 from=1u",
              "meas tran t_release when v(hit)=0.9 fall=1 from=$&t_rise",
              "meas tran trip find overdrive at=$&t_rise",
-             "meas tran release find overdrive at=$&t_release",
-             "echo \"" + " ".join(f"{value} = $&{value}" for value in RAMP_FIGURES) + "\"",
-             ".endc",
-             ".end", ""]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines))
-    return path
+             "meas tran release find overdrive at=$&t_release"]
+    return write_deck(folder, name, lines, RAMP_FIGURES)
 
 
 def rig_deck(folder, name, charge, park):
@@ -218,13 +217,8 @@ def rig_deck(folder, name, charge, park):
              f"tran {STEP:g} {RIG_STOP:.5e}",
              f"meas tran fol0 find v(xrig.xch.xbuf.fol) at={HIT - 20e-9:.5e}",
              "meas tran t_sample when v(sample)=0.9 rise=1",
-             "meas tran aout_sample find v(aout) at=$&t_sample",
-             "echo \"" + " ".join(f"{value} = $&{value}" for value in RIG_FIGURES) + "\"",
-             ".endc",
-             ".end", ""]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines))
-    return path
+             "meas tran aout_sample find v(aout) at=$&t_sample"]
+    return write_deck(folder, name, lines, RIG_FIGURES)
 
 
 def simulate(folder, deck, names):

@@ -4,7 +4,6 @@ import argparse
 import os
 import csv
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -16,7 +15,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+import records  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 ELECTRON_FC = 1.602176634e-4
@@ -42,6 +43,14 @@ def held_steps(run):
             raise ValueError(f"{log}: no held steps")
         curves[corner] = points
     return curves
+
+
+def finish(fig, axis, out, which="major"):
+    axis.grid(alpha=0.3, which=which)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
 
 
 def plot_held(curves, out):
@@ -75,28 +84,14 @@ def plot_noise(run, out):
         axis.loglog(frequency, density, label=corner)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    finish(fig, axis, out, which="both")
 
 
 def model_dead_times(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_parameters.svh").write_text("")
-    image = folder / "hit.vvp"
-    sources = [str(ROOT / path) for path in ["model/akips_channel_model.sv", "model/akips_model_hit.sv",
-                                             "rtl/akips_holdctl.sv", "tb/akips_sequencer.sv"]]
-    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", "akips_model_hit", "-o", str(image)] + sources,
-                   cwd=folder, check=True)
-    points = []
-    for charge in [1.6, 2.4, 3.2, 4.8, 6.4, 8.0, 9.6, 11.2, 12.8, 14.4, 16.0]:
-        park = 0.2 if charge >= 8 else 1.5
-        result = subprocess.run(["vvp", "-n", str(image), f"+charge_fc={charge}", f"+park_v={park}", "+rearm"],
-                                cwd=folder, capture_output=True, text=True, check=True)
-        points.append((charge, measure.read_figures(result.stdout, ["dead_time_us"])["dead_time_us"]))
-    return points
+    """The model's dead time at tt with its default parameters, built and run as the model records do."""
+    image = records.build(folder, "akips_model_hit", None)
+    charges = [1.6, 2.4, 3.2, 4.8, 6.4, 8.0, 9.6, 11.2, 12.8, 14.4, 16.0]
+    return sorted(records.dead_times(image, charges).items())
 
 
 def plot_dead_time(run, model_points, out):
@@ -107,11 +102,7 @@ def plot_dead_time(run, model_points, out):
         axis.plot([1.6, 16.0], [found["dead_time_small_us"], found["dead_time_full_us"]], "o", label=corner)
     axis.set_xlabel("charge (fC)")
     axis.set_ylabel("dead time (us)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    finish(fig, axis, out)
 
 
 def plot_dac(run, curves_run, out):
@@ -126,11 +117,7 @@ def plot_dac(run, curves_run, out):
     axis.axhline(3000, color="gray", linewidth=0.8)
     axis.set_xlabel("DAC code")
     axis.set_ylabel("threshold (e-)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    finish(fig, axis, out)
 
 
 def limit_text(row):

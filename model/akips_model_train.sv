@@ -4,12 +4,9 @@ module akips_model_train;
 
   int   seed, hits, rate_khz, ack_ns;
   real  in = 0.0;
-  real  vdd = 1.8, vss = 0.0;
+  real  vdd = 1.8;
   real  aout;
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic hit, sel, ack, sample, precharge;
-  logic trk, pd_rst, pd_off, rd, boost, valid, busy, timeout, stuck;
+  logic clk, sample, valid, busy;
   int   sent = 0, held = 0, marked_lost = 0;
 
   initial begin
@@ -19,32 +16,7 @@ module akips_model_train;
     if (!$value$plusargs("ack_ns=%d", ack_ns)) ack_ns = 200;
   end
 
-  initial begin
-    #5 clk = 1'b1;
-    forever #10 clk = ~clk;
-  end
-
-  initial #200 rst_n = 1'b1;
-
-  akips_channel_model #(
-`include "model_parameters.svh"
-  ) channel (
-    .vdd (vdd), .vss (vss), .in (in),
-    .thr5 (1'b1), .thr4 (1'b0), .thr3 (1'b0), .thr2 (1'b0), .thr1 (1'b0), .thr0 (1'b0),
-    .rst_n_in (rst_n), .trk_in (trk), .pd_rst_in (pd_rst), .pd_off_in (pd_off), .rd_in (rd),
-    .boost_in (boost), .hit (hit), .aout (aout)
-  );
-
-  akips_holdctl controller (
-    .clk (clk), .rst_n (rst_n), .disc (hit), .sel (sel), .ack (ack),
-    .trk (trk), .pd_rst (pd_rst), .pd_off (pd_off), .rd (rd), .boost (boost),
-    .valid (valid), .busy (busy), .timeout (timeout), .stuck (stuck)
-  );
-
-  akips_sequencer sequencer (
-    .clk (clk), .rst_n (rst_n), .valid (valid), .ack_enable (1'b1), .ack_cycles (ack_ns / 20),
-    .sel (sel), .sample (sample), .ack (ack), .precharge (precharge)
-  );
+  akips_model_rig rig (.vdd, .in, .ack_ns, .aout, .clk, .sample, .valid, .busy);
 
   // HITS
   // Exponential gaps at the mean rate, charges uniform over 1.6 to 16 fC; the train starts once the

@@ -8,14 +8,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+from model import park_level  # noqa: E402
 
-SOURCES = ["model/akips_channel_model.sv", "rtl/akips_holdctl.sv", "tb/akips_sequencer.sv"]
+SOURCES = ["model/akips_channel_model.sv", "model/akips_model_rig.sv", "rtl/akips_holdctl.sv", "tb/akips_sequencer.sv"]
 FULL_SCALE_FC = 16.0
 POINTS = 100
 PHASES = 40
 RATES_KHZ = [5, 10, 20, 40, 60, 80, 100]
 TRAIN_HITS = 300
 SEED = 1
+VDD = 1.8
 
 
 def build(folder, top, parameters):
@@ -40,7 +42,7 @@ def run(image, *arguments, names):
 
 
 def park(charge):
-    return 0.2 if charge >= 8.0 else 1.5
+    return park_level(charge, VDD)
 
 
 def linearity(image):
@@ -62,9 +64,9 @@ def arrival(image, full_scale):
     return rows
 
 
-def dead_times(image):
+def dead_times(image, charges=(1.6, 4.8, 8.0, 11.2, FULL_SCALE_FC)):
     return {charge: run(image, f"+charge_fc={charge}", f"+park_v={park(charge)}", "+rearm",
-                        names=["dead_time_us"])["dead_time_us"] for charge in (1.6, 4.8, 8.0, 11.2, FULL_SCALE_FC)}
+                        names=["dead_time_us"])["dead_time_us"] for charge in charges}
 
 
 def lost_fraction(held, hits):
