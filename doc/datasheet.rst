@@ -84,6 +84,9 @@ controller note gives every state and cycle count.
 Timing
 ------
 
+The figures are from the signoff run named under Results, on transistors with the extracted hold path,
+except the loss table, which is the model's.
+
 ======================================= ============================================================
 Interval                                Value
 ======================================= ============================================================
@@ -133,13 +136,16 @@ that run.
 
 .. include:: results.rst
 
-The drawn core passes both DRC decks and LVS (``signoff/akips_core.toml``), and a full-scale hold on the
-extracted core droops 0.19 mV over 5 us at fast_hot (``core_droop``, 2 mV allowed). At ss, 1.62 V, 0 C with low resistors and
+In the same run the drawn core passes both DRC decks and LVS (``signoff/akips_core.toml``), and a
+full-scale hold on the extracted core droops 0.19 mV over 5 us at fast_hot (``core_droop``, 2 mV allowed). At ss, 1.62 V, 0 C with low resistors and
 capacitors, where the levels sit highest, INL and the carried step hold their rows
 (``signoff/akips_crossing.toml``). The six crossed corners are in the operating-point notes.
 
 Power
 -----
+
+From the signoff run named under Results: the channel on transistors with the extracted hold path, the
+controller on its routed netlist.
 
 ================================ ============ =====================================================
 Part                             Power, tt    Source
@@ -194,12 +200,14 @@ parameters come from block runs at the corner given (``model`` bench): the pream
 scale, rise, decay and slew; the discriminator's trip point, LSB, hysteresis and delay; the peak
 detector's offset, capture gain and deficit; the switch's pedestal and droop; the follower's gain and
 offset and the shared input's slew and settling. At tt its held step agrees with the transistors within
-0.48 % at 1.6, 4.8, 8, 11.2 and 16 fC. The records too long for CI (100-point linearity, hit arrival
+0.48 % at 1.6, 4.8, 8, 11.2 and 16 fC in the run named under Results. The records too long for CI (100-point linearity, hit arrival
 against the clock, dead time and hit trains) are run on the model by ``make model-records`` and kept in
 the model records.
 
 Limitations
 -----------
+
+Figures here are from the run named under Results, on transistors, unless the model is named.
 
 - A settled train of 16 fC hits at 58.8 kHz raises the threshold by 535 e- at tt (project row: 200 e-).
   The reference filter takes up the tails below the threshold and a charge from each hit. Out of reach

@@ -214,8 +214,11 @@ The first cut was read as waveforms at tt, run at crossed corners and over 8 mis
      - The whole run would pass 180 CPU minutes once the core, the model and the logic were added.
      - serious
      - The benches with the controller take a 10 ns step with a 12 ns controller delay, which halved
-       ``inl``, and the holds after a refresh are two more runs of ``inl``.
-     - the CPU table in the README
+       ``inl``, and the holds after a refresh are two more runs of ``inl``. The configurations run side by
+       side, and ``inl`` and ``model`` run their ngspice runs three and four at a time. The last CI run
+       still took 33.4 minutes on 8 cores, over the 30-minute aim, because the fault caught by
+       ``recovered`` reruns ``channel`` at four corners two at a time after the benches (open).
+     - the run-time section of the README
    * - P3
      - At ss, 1.62 V, 0 C with low passives the follower left 0.23 V for its cascoded source, and the
        switch saw 2.06 V across ``xm7p`` on a 32 fC hit.

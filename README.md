@@ -8,18 +8,6 @@ window a bootstrapped switch isolates the peak on a 1 pF hold capacitor, and a P
 amplitude is linear over 1.6 to 16 fC and gives both the energy and the time-walk correction. The
 datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
-```
-           Cc 5 pF                                   +-- akips_disc ---> hit (to the TDC)
- sensor --||--+-- akips_preamp --------------------+     |  ref: gated low-pass of the preamp output
- 500 fF       |   (Cf 60 fF, MOS feedback R)       |     v  thr[5:0] -> akips_thdac
- 0.6 nA                                            |  akips_holdctl (SystemVerilog, 50 MHz)
-                                                   |     |  pd_rst, pd_off, trk, rd, boost
-                  akips_peakdet --[akips_bootsw]---+-- akips_buffer --[sel]--> aout (shared 2 pF)
-                                                   |
-                                             akips_holdcap 1 pF
- akips_bias (constant-gm) feeds every block
-```
-
 ## Results
 
 Every row of the specification and of the project from the signoff run of 2026-12-21 on commit `37395d9`
@@ -85,11 +73,23 @@ n-well on `vdd` (`follower_gain`, a model parameter), a controller that clears w
 
 ## Blocks
 
+```
+           Cc 5 pF                                   +-- akips_disc ---> hit (to the TDC)
+ sensor --||--+-- akips_preamp --------------------+     |  ref: gated low-pass of the preamp output
+ 500 fF       |   (Cf 60 fF, MOS feedback R)       |     v  thr[5:0] -> akips_thdac
+ 0.6 nA                                            |  akips_holdctl (SystemVerilog, 50 MHz)
+                                                   |     |  pd_rst, pd_off, trk, rd, boost
+                  akips_peakdet --[akips_bootsw]---+-- akips_buffer --[sel]--> aout (shared 2 pF)
+                                                   |
+                                             akips_holdcap 1 pF
+ akips_bias (constant-gm) feeds every block
+```
+
 The currents come from an operating point of the channel at tt with every block on its own supply source
 (the switch open and the peak detector following), taken before the last changes to the discriminator
 (a long-reset timer), the switch (a wider inner-supply diode and load) and the peak detector (a smaller
-reset feed-forward); they add up to 408 uW, and the `power` row now reads 412 uW. They were not taken
-again.
+reset feed-forward), on the schematic with the extracted hold path in the delivery before commit `cd48a35`;
+they add up to 408 uW, and the `power` row now reads 412 uW. They were not taken again.
 
 | cell | function | current at 1.8 V, tt | view in the channel |
 |---|---|---|---|
