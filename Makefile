@@ -25,7 +25,7 @@ sequences: $(COSIM)/akips_holdctl_tb.vvp
 	vvp -n $<
 
 # CHANNEL AT TYPICAL
-channel: cosim
+channel: cosim layout
 	signoff sim signoff/akips.toml channel --corner tt
 
 # CROSSED CORNERS
@@ -40,7 +40,7 @@ crossings: cosim layout
 # DATASHEET
 # Outside CI: the threshold against the code at the four corners, then the curves and the results
 # table from the last signoff run of the channel.
-curves: cosim
+curves: cosim layout
 	signoff sim corners/curves.toml dac --corner tt,slow_cold,slow_hot,fast_hot -j $(JOBS) --out $(BUILD)/signoff/curves
 
 datasheet: curves layout-png
@@ -52,16 +52,47 @@ datasheet: curves layout-png
 model-records:
 	python3 model/records.py --report doc/model_records.rst
 
-# HOLD-PATH LAYOUT
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# LAYOUT
+# One Magic script a cell, then the channel assembled from the cells' saved views, its LEF, and the
+# channel's schematic for the assembled LVS: the leaf subcircuits and the top without the wire loads,
+# which the flat extraction has in their place.
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+CELLS  := akips_bias akips_preamp akips_disc akips_thdac akips_peakdet akips_bootsw akips_holdcap akips_buffer
+CELL_GDS := $(CELLS:%=$(LAYOUT)/%.gds)
 
-layout:
-	rm -rf $(BUILD)/layout
-	mkdir -p $(BUILD)
-	$(MAGIC) layout/akips_core.tcl > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
+$(LAYOUT)/%.gds: layout/%.tcl layout/akips_kit.tcl
+	@mkdir -p $(LAYOUT)
+	@rm -f $@
+	$(MAGIC) $< > $(LAYOUT)/$*.log 2>&1 || (tail -20 $(LAYOUT)/$*.log; exit 1)
+	@test -s $@ || (tail -20 $(LAYOUT)/$*.log; echo "no $@ written"; exit 1)
+
+$(LAYOUT)/akips_channel.gds: layout/akips_channel.tcl layout/akips_kit.tcl $(CELL_GDS)
+	@rm -f $@ $(LAYOUT)/akips_channel.lef
+	$(MAGIC) $< > $(LAYOUT)/akips_channel.log 2>&1 || (tail -20 $(LAYOUT)/akips_channel.log; exit 1)
+	@test -s $@ -a -s $(LAYOUT)/akips_channel.lef || (tail -20 $(LAYOUT)/akips_channel.log; echo "no $@ written"; exit 1)
+
+$(LAYOUT)/akips_channel.sp: circuits/akips_channel.sp $(CELLS:%=circuits/%.sp)
+	@mkdir -p $(LAYOUT)
+	(cat $(CELLS:%=circuits/%.sp); grep -v '^cw_' circuits/akips_channel.sp) > $@
+
+# SIMULATED NETLISTS
+# signoff extracts the cells one after the other, and each cell's parallel fingers are merged into one
+# device with its count as m, as the schematic writes them, which halves the simulation time. The
+# configurations simulate these (their extracted key); signoff checks them against the schematic.
+$(LAYOUT)/cells.extracted: $(CELL_GDS) $(CELLS:%=circuits/%.sp) layout/extract_cells.toml layout/merge_fingers.py
+	signoff extract layout/extract_cells.toml $(CELLS) > $(LAYOUT)/cells.extract.log 2>&1 || (tail -20 $(LAYOUT)/cells.extract.log; exit 1)
+	for cell in $(CELLS); do python3 layout/merge_fingers.py build/extracted/$$cell.spice $(LAYOUT)/$$cell.sim.spice --schematic circuits/$$cell.sp || exit 1; done
+	touch $@
+
+$(LAYOUT)/akips_channel.sim.spice: $(LAYOUT)/akips_channel.gds $(LAYOUT)/akips_channel.sp layout/extract_channel.toml layout/merge_fingers.py
+	signoff extract layout/extract_channel.toml akips_channel > $(LAYOUT)/channel.extract.log 2>&1 || (tail -20 $(LAYOUT)/channel.extract.log; exit 1)
+	python3 layout/merge_fingers.py build/extracted/akips_channel.spice $@ --schematic $(LAYOUT)/akips_channel.sp
+
+layout: $(CELL_GDS) $(LAYOUT)/cells.extracted $(LAYOUT)/akips_channel.gds $(LAYOUT)/akips_channel.sp $(LAYOUT)/akips_channel.sim.spice
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_channel.py
 
 # MEASUREMENT TESTS
 test:

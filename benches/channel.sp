@@ -1,7 +1,7 @@
 Akips channel through a refresh and two 1.6 fC hits, run by the hold controller
 .include $ROOT/benches/sensor.sp
 .include $ROOT/benches/rig.sp
-.include $ROOT/benches/noise.sp
+.include $ROOT/tests/cases/noise.sp
 .include $ROOT/circuits/akips_channel.sp
 .model holdctl d_cosim simulation="ivlng" delay=12n sim_args=["$ROOT/build/cosim/akips_channel.vvp" "+ack_ns=1000"]
 

@@ -27,10 +27,6 @@ xpd vdd 0 in store store rst off ib_pd akips_peakdet
 xsw vdd 0 store hold trk akips_bootsw
 xhold hold 0 akips_holdcap
 
-* WIRE LOADS
-cw_store store 0 10f
-cw_hold hold 0 10f
-
 .control
 set num_threads=1
 save v(in) v(store) v(hold) v(trk) v(off) v(rst)

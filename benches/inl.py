@@ -1,5 +1,6 @@
 """Whole hold cycles of the Akips channel at one corner: INL, switch stress and the pile-up cases."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -12,6 +13,7 @@ import switch_stress  # noqa: E402
 
 ROOT = Path.cwd()
 CHARGES_FC = [1.6, 3.2, 4.8, 6.4, 8.0, 11.2, 14.4, 16.0]
+MODEL_CHARGES_FC = [1.6, 4.8, 8.0, 11.2, 16.0]
 FULL_SCALE_FC = 16.0
 ABOVE_RANGE_FC = 32.0
 
@@ -138,6 +140,8 @@ def run(folder, name, hits, armings, lost_ok=False, **options):
             figures[last] = None
     if figures["t_ready"] > hits[0][1] - 0.1e-6:
         raise RuntimeError(f"{name}: the channel was not armed before its first hit")
+    if not nodes:
+        return figures
     columns = switch_stress.read_waveforms(folder / f"{name}.stress")
     worst = switch_stress.worst_pair(os.environ["SIGNOFF_NETLIST"], columns, SWITCH, SWITCH_PORTS)
     figures["stress"] = (worst[0], f"{worst[1]} {worst[2]}")
@@ -159,13 +163,36 @@ def switch_nets():
     return [f"{SWITCH}.{node}" for node in inner] + [net for net in SWITCH_PORTS.values() if net != "0"]
 
 
+def model_charges(folder, nodes):
+    """Only the model's five charges, one whole cycle each, as on a flat extraction of the whole channel."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {charge: pool.submit(run, folder, f"hit_{charge:g}fc".replace(".", "p"), [(charge, FIRST_HIT)], 2,
+                                    park="0.2" if charge >= 8.0 else None, nodes=nodes)
+                for charge in MODEL_CHARGES_FC}
+        results = {charge: job.result() for charge, job in jobs.items()}
+    steps = [results[charge]["aout1"] - results[charge]["fol0"] for charge in MODEL_CHARGES_FC]
+    full_scale = steps[-1]
+    print(f"inl_pct = {measure.best_fit_inl(MODEL_CHARGES_FC, steps, FULL_SCALE_FC):.4f}")
+    print(f"gain_mv_fc = {1e3 * (steps[-1] - steps[0]) / (MODEL_CHARGES_FC[-1] - MODEL_CHARGES_FC[0]):.4f}")
+    print(f"full_scale_mv = {1e3 * full_scale:.3f}")
+    for charge, step in zip(MODEL_CHARGES_FC, steps):
+        print(f"# held step at {charge:g} fC: {1e3 * step:.4f} mV")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model-charges", action="store_true",
+                        help="the model's five charges only, without the switch stress and the history cases")
+    args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    nodes = switch_nets()
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
     (folder / "kit_cells.spice").write_text("".join(measure.kit_cell(library, name) for name in KIT_CELLS))
     vdd = float(os.environ["SIGNOFF_VDD"])
+    if args.model_charges:
+        model_charges(folder, [])
+        return
+    nodes = switch_nets()
 
     # RUNS
     # Each ngspice run takes one thread. Only the re-arm and reset cases wait for the 16 fC run, whose

@@ -36,8 +36,6 @@ xboff off_src 0 0 vdd vdd pd_off sky130_fd_sc_hd__buf_2
 xpd vdd 0 in store store pd_rst pd_off ib_pd akips_peakdet
 xsw vdd 0 store hold trk akips_bootsw
 xhold hold 0 akips_holdcap
-cw_store store 0 10f
-cw_hold hold 0 10f
 
 .control
 set num_threads=1

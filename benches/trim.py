@@ -45,8 +45,7 @@ vbuf park ib_buf 0
 xsensor in 0 akips_sensor
 xhit in 0 akips_hit q={q} t=20n
 xpre vdd 0 in inode inode out ib_pre ib_fb akips_preamp
-cw_inode inode 0 15f
-cw_out out 0 30f
+cw_out out 0 16.2f
 cpd out 0 100f
 
 * THRESHOLD CODE

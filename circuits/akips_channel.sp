@@ -31,9 +31,8 @@ xb_t1 thr1 vss vss vdd vdd thr1_core sky130_fd_sc_hd__buf_1
 xb_t0 thr0 vss vss vdd vdd thr0_core sky130_fd_sc_hd__buf_1
 
 * WIRE LOADS
-* Estimates for the schematic only. They go once the core is drawn and extracted.
-cw_inode inode vss 15f
-cw_out out vss 30f
-cw_store store vss 10f
-cw_hold hold vss 10f
+* The wiring between the cells, from the extraction of the assembled channel less each cell's own
+* (make layout, 2026-12-21): 16.2 fF on out, which runs from the preamplifier to the discriminator and
+* the peak detector on a quiet-band track. inode, store and hold cross 2 um gaps and carry 0.1 to 0.2 fF.
+cw_out out vss 16.2f
 .ends

@@ -130,8 +130,8 @@ Controller and benches
 - Two Icarus instances of ``d_cosim`` cannot run in one ngspice ("This VVP simulation has already run"), so
   the hold controller and the testbench ADC sequencer share one wrapper (``tb/akips_channel_cosim.sv``).
 - A seeded ``trrandom`` source whose steps fell on the clock's breakpoints stopped ngspice with "timestep too
-  small". The channel bench takes its noise from a seeded PWL file instead (``benches/noise.sp``, written by
-  ``benches/noise_pwl.py``), which also ends after the first hit so that the idle levels stay quiet.
+  small". The channel bench takes its noise from a seeded PWL file instead (``tests/cases/noise.sp``, written by
+  ``tests/cases/noise_pwl.py``), which also ends after the first hit so that the idle levels stay quiet.
 - An analog clock through a kit buffer added a breakpoint at every edge, and the idle channel ran at about
   0.5 s a cycle. The clock reaches only the co-simulated controller, so it is an XSPICE ``d_osc`` source.
 - With a time step of up to 5 ns, and now and then at 2 ns, the Icarus shim printed "time reversal": ngspice

@@ -1,4 +1,4 @@
-"""Writes benches/noise.sp, a seeded white-noise source for the channel bench."""
+"""Writes tests/cases/noise.sp, a seeded white-noise source for the channel bench."""
 
 import random
 from pathlib import Path
@@ -8,10 +8,10 @@ STEP_NS = 1.0
 POINTS = 4500
 
 
-def main():
+def text():
     generator = random.Random(SEED)
     lines = ["* akips_noise",
-             f"* Written by benches/noise_pwl.py (seed {SEED}, {POINTS} steps of {STEP_NS:g} ns, unit rms). Do not edit.",
+             f"* Written by tests/cases/noise_pwl.py (seed {SEED}, {POINTS} steps of {STEP_NS:g} ns, unit rms). Do not edit.",
              ".subckt akips_noise out vss start=0",
              "vnoise out vss pwl("]
     for index in range(POINTS):
@@ -20,8 +20,8 @@ def main():
         lines.append(f"+ {time:.4e} {value:.4f}")
     lines.append("+ ) td={start}")
     lines.append(".ends")
-    Path(__file__).with_name("noise.sp").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    main()
+    Path(__file__).with_name("noise.sp").write_text(text())

@@ -1,0 +1,524 @@
+source layout/akips_kit.tcl
+
+set width 40.0
+start_cell akips_peakdet
+straps $width
+
+# A via1 whose pads stretch along one axis only, for the narrow strips of the kit devices
+proc via_narrow {x y {axis y}} {
+    lassign [expr {$axis eq "y" ? {0.13 0.16} : {0.16 0.13}}] hx hy
+    rect metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    rect metal2 [expr {$x - $hy}] [expr {$y - $hx}] [expr {$x + $hy}] [expr {$y + $hx}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# A substrate (p) or well (n) tap strip with its contacts up to metal1
+proc tap {kind x1 y1 x2 y2} {
+    rect [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}] $x1 $y1 $x2 $y2
+    set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    if {$x2 - $x1 >= $y2 - $y1} {
+        rect $cont [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+        rect li [expr {$x1 + 0.04}] [expr {$yc - 0.085}] [expr {$x2 - 0.04}] [expr {$yc + 0.085}]
+        rect mcon [expr {$x1 + 0.2}] [expr {$yc - 0.085}] [expr {$x2 - 0.2}] [expr {$yc + 0.085}]
+        rect metal1 [expr {$x1 + 0.14}] [expr {$yc - 0.145}] [expr {$x2 - 0.14}] [expr {$yc + 0.145}]
+    } else {
+        rect $cont [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
+        rect li [expr {$xc - 0.085}] [expr {$y1 + 0.04}] [expr {$xc + 0.085}] [expr {$y2 - 0.04}]
+        rect mcon [expr {$xc - 0.085}] [expr {$y1 + 0.2}] [expr {$xc + 0.085}] [expr {$y2 - 0.2}]
+        rect metal1 [expr {$xc - 0.145}] [expr {$y1 + 0.14}] [expr {$xc + 0.145}] [expr {$y2 - 0.14}]
+    }
+}
+
+# FLOORPLAN
+# The six MIM units cover the lower third over the reset sink and the bleed chain, which are wired
+# on metal1 and metal2 only. The OTA sits above them: the left column holds the vdd well of the
+# charger and its mirrors, the loads take the middle and the input pair the right edge, next to
+# the sense pin. The bias row lies across the top. Channel centres are given for every device; a
+# topc-only kit device has its channel 0.155 um (NMOS) or 0.095 um (PMOS, well included) below the
+# centre of its box.
+set cap_columns {7.0 20.0 33.0}
+set cap_rows {16.6 29.6}
+set drop_y 36.9
+set pair_rows {46.0 52.4}
+set load_y 47.5
+set m1_y 48.32
+set gate_y 46.5
+set charger_y 43.3
+set reset_y 38.6
+set gate_x 5.245
+set store_x 11.0
+set filt_x 31.0
+set sense_x 37.1
+
+# BIAS
+# One PMOS row upside down, so that the sources rise to the vdd tap on the strap side and the
+# gates meet on one bar below. xbp and xbn sit in the middle with four tail fingers either side.
+# xbd stands in the middle of the reset sink array.
+set bias_x0 4.5
+set bias_bottom 61.0
+set bias_top [expr {$bias_bottom + 6.0}]
+set bias_width(D) 6
+set bias_width(T) 6
+set bias_width(P) 2
+set bias_width(N) 1
+set bias_name(D) dummy_bias
+set bias_name(T) xbt
+set bias_name(P) xbp
+set bias_name(N) xbn
+set count(D) 0
+set count(T) 0
+set position 0
+foreach kind {D T T T T P N T T T T D} {
+    set x [expr {$bias_x0 + $position * 2.85}]
+    set w $bias_width($kind)
+    set name $bias_name($kind)
+    if {$kind in {D T}} { set name ${name}_[incr count($kind)] }
+    device $name sky130_fd_pr__pfet_01v8 $x [expr {$bias_bottom + $w / 2.0 - 0.095}] [list w $w l 2 nf 1 guard 0 topc 1 botc 0] S
+    set source [expr {$x - 1.145}]
+    set drain [expr {$x + 1.145}]
+    rect metal1 [expr {$source - 0.115}] [expr {$bias_bottom + $w - 0.1}] [expr {$source + 0.115}] [expr {$bias_top + 0.6}]
+    switch $kind {
+        D {
+            rect metal1 [expr {$drain - 0.115}] [expr {$bias_bottom + $w - 0.1}] [expr {$drain + 0.115}] [expr {$bias_top + 0.6}]
+            set side [expr {$position == 0 ? -1 : 1}]
+            rect metal1 [expr {$x + $side * 1.26}] [expr {$bias_bottom - 0.435}] [expr {$x + $side * 0.98}] [expr {$bias_bottom + 0.3}]
+        }
+        P { rect metal1 [expr {$x + 0.98}] [expr {$bias_bottom - 0.435}] [expr {$x + 1.26}] [expr {$bias_bottom + 0.3}] }
+        N {
+            via_narrow $drain [expr {$bias_bottom + 0.5}]
+            set nref_x $drain
+        }
+        T { via_narrow $drain [expr {$bias_bottom + 3.0}] }
+    }
+    incr position
+}
+set bias_first [expr {$bias_x0 + 2.85}]
+set bias_last [expr {$bias_x0 + 10 * 2.85}]
+rect metal1 [expr {$bias_first - 0.98}] [expr {$bias_bottom - 0.435}] [expr {$bias_last + 0.98}] [expr {$bias_bottom - 0.205}]
+tap n 2.9 [expr {$bias_top + 0.4}] 37.9 [expr {$bias_top + 0.81}]
+rect nwell 2.5 [expr {$bias_bottom - 0.8}] 38.3 [expr {$bias_top + 1.2}]
+set tail_y [expr {$bias_bottom + 3.0}]
+wire metal2 0.26 [expr {$bias_first + 1.145}] $tail_y 38.5 $tail_y
+
+# INPUT FILTER
+# The resistor stands under the right column of capacitors with its lower end over the in pin.
+# The filter capacitor is the top right unit of the MIM array, under the input pair.
+set filter_x 38.0
+device xrf1 sky130_fd_pr__res_high_po_0p35 $filter_x 25.5 {w 0.35 l 26.25 guard 0}
+device xcf sky130_fd_pr__cap_mim_m3_1 [lindex $cap_columns 2] [lindex $cap_rows 1] {w 10 l 10}
+rect metal4 30.7 34.2 31.3 37.2
+via metal3 metal4 $filt_x $drop_y
+via_narrow $filter_x 40.5
+wire metal2 0.26 $filter_x 40.5 $filt_x 40.5
+via metal2 metal3 $filt_x 40.5
+via_narrow $filter_x 10.75
+wire metal2 0.4 $filter_x 9.7 $filter_x 10.75
+pin in metal2 [expr {$filter_x - 0.2}] 9.5 [expr {$filter_x + 0.2}] 10.0
+
+# INPUT PAIR
+# Cross-quad of half devices, A B over B A with a dummy at each row end, in an n-well of its own
+# on tail with a tap down each side. Each row carries tail, d1 and d2 on metal2.
+set pair_x0 32.0
+set pair_pitch 1.35
+set pair_pattern [list [lindex $pair_rows 0] {D B A D} [lindex $pair_rows 1] {D A B D}]
+set pair_name(A) xp1
+set pair_name(B) xp2
+set pair_name(D) dummy_pair
+set pair_net(A) d1
+set pair_net(B) d2
+set pair_track(d1) 0.0
+set pair_track(d2) 1.5
+set count(A) 0
+set count(B) 0
+set count(D) 0
+foreach {y pattern} $pair_pattern {
+    set position 0
+    foreach kind $pattern {
+        set x [expr {$pair_x0 + $position * $pair_pitch}]
+        device $pair_name($kind)_[incr count($kind)] sky130_fd_pr__pfet_01v8_lvt $x [expr {$y + 0.095}] {w 5 l 0.5 nf 1 guard 0 topc 1 botc 0}
+        via_narrow [expr {$x - 0.395}] [expr {$y - 1.5}]
+        if {$kind eq "D"} {
+            via_narrow [expr {$x + 0.395}] [expr {$y - 1.5}]
+            set side [expr {$position == 0 ? -1 : 1}]
+            rect metal1 [expr {$x + $side * 0.51}] [expr {$y + 2.3}] [expr {$x + $side * 0.1}] [expr {$y + 2.935}]
+        } else {
+            set net $pair_net($kind)
+            via_narrow [expr {$x + 0.395}] [expr {$y + $pair_track($net)}]
+            set pair_drain($net,$y) [expr {$x + 0.395}]
+            set pair_gate($kind,$y) $x
+        }
+        incr position
+    }
+    wire metal2 0.26 [expr {$pair_x0 - 1.065}] [expr {$y - 1.5}] [expr {$pair_x0 + 3 * $pair_pitch + 1.065}] [expr {$y - 1.5}]
+}
+foreach x [list [expr {$pair_x0 - 1.065}] [expr {$pair_x0 + 3 * $pair_pitch + 1.065}]] {
+    tap n [expr {$x - 0.205}] 43.3 [expr {$x + 0.205}] 55.6
+    foreach y $pair_rows { via_narrow $x [expr {$y - 1.5}] }
+}
+rect nwell 30.55 42.8 37.95 56.1
+
+# drain risers between the rows
+set riser(d1) 32.3
+set riser(d2) 33.0
+foreach net {d1 d2} {
+    foreach y $pair_rows {
+        wire metal2 0.26 [expr {$riser($net) - 0.2}] [expr {$y + $pair_track($net)}] $pair_drain($net,$y) [expr {$y + $pair_track($net)}]
+        via metal2 metal3 $riser($net) [expr {$y + $pair_track($net)}]
+    }
+    wire metal3 0.3 $riser($net) [expr {[lindex $pair_rows 0] + $pair_track($net)}] $riser($net) [expr {[lindex $pair_rows 1] + $pair_track($net)}]
+}
+
+# gates
+# filt and sense rise on metal3 over the side taps, so both inputs see the same tail coupling.
+# The lower row's gates cross between the rows on metal2 at two heights.
+lassign $pair_rows lower upper
+set low_y [expr {$lower + 2.82}]
+set high_y [expr {$low_y + 0.6}]
+set top_y [expr {$upper + 2.82}]
+via_narrow $pair_gate(B,$lower) $low_y x
+wire metal2 0.26 $pair_gate(B,$lower) $low_y $sense_x $low_y
+via metal2 metal3 $sense_x $low_y
+rect metal1 [expr {$pair_gate(A,$lower) - 0.13}] $low_y [expr {$pair_gate(A,$lower) + 0.13}] [expr {$high_y + 0.16}]
+via_narrow $pair_gate(A,$lower) $high_y x
+wire metal2 0.26 $pair_gate(A,$lower) $high_y $filt_x $high_y
+via metal2 metal3 $filt_x $high_y
+foreach {kind x} [list A $filt_x B $sense_x] {
+    via_narrow $pair_gate($kind,$upper) $top_y x
+    via metal2 metal3 $pair_gate($kind,$upper) $top_y
+    wire metal3 0.3 $pair_gate($kind,$upper) $top_y $x $top_y
+}
+wire metal3 0.3 $filt_x $drop_y $filt_x $top_y
+wire metal3 0.3 $sense_x 42.0 $sense_x $top_y
+via metal2 metal3 $sense_x 42.0
+wire metal2 0.4 $sense_x 42.0 39.8 42.0
+pin sense metal2 39.0 41.7 40.0 42.3
+
+# tail from the bias row down the right edge
+wire metal2 0.26 38.5 $tail_y 38.5 50.9 [expr {$pair_x0 + 3 * $pair_pitch + 1.065}] 50.9
+
+# LOADS AND OUTPUT MIRRORS
+# Interdigitated so that both mirrors span the same distance and a gradient leaves the output
+# balanced. d1 joins its gates on metal2 and d2 on metal3 over it.
+set load_x0 14.0
+set position 0
+foreach name {dummy_load_1 xn1 xn2 xn1o xn2o dummy_load_2} {
+    set x [expr {$load_x0 + $position * 1.85}]
+    device $name sky130_fd_pr__nfet_01v8 $x [expr {$load_y + 0.155}] {w 6 l 1 nf 1 guard 0 topc 1 botc 0}
+    set load($name) $x
+    rect metal1 [expr {$x - 0.76}] 43.9 [expr {$x - 0.53}] [expr {$load_y - 2.9}]
+    incr position
+}
+foreach {name side} {dummy_load_1 -1 dummy_load_2 1} {
+    set x $load($name)
+    rect metal1 [expr {$x + 0.53}] 43.9 [expr {$x + 0.76}] [expr {$load_y - 2.9}]
+    rect metal1 [expr {$x + $side * 0.76}] [expr {$load_y + 2.9}] [expr {$x + $side * 0.4}] [expr {$load_y + 3.39}]
+}
+tap p 12.6 43.82 24.3 44.23
+foreach name {xn1 xn2} {
+    rect metal1 [expr {$load($name) + 0.4}] [expr {$load_y + 2.9}] [expr {$load($name) + 0.76}] [expr {$load_y + 3.39}]
+}
+via_narrow [expr {$load(xn1o) + 0.645}] $m1_y
+via_narrow [expr {$load(xn2o) + 0.645}] $gate_y
+set bar_y [expr {$load_y + 3.275}]
+foreach name {xn1 xn1o} {
+    via_narrow $load($name) $bar_y x
+    wire metal2 0.26 $load($name) $bar_y $load($name) $upper
+}
+wire metal2 0.26 $load(xn1) $upper [expr {$riser(d1) - 0.2}] $upper
+foreach name {xn2 xn2o} { via metal1 metal3 $load($name) $bar_y }
+set d2_y [expr {$lower + $pair_track(d2)}]
+wire metal3 0.3 $load(xn2) $bar_y 30.0 $bar_y 30.0 $d2_y
+via metal2 metal3 30.0 $d2_y
+wire metal2 0.26 30.0 $d2_y [expr {$riser(d2) - 0.2}] $d2_y
+
+# xpm and xpmo between dummies, in the left column's vdd well
+set position 0
+foreach name {dummy_mirror_1 xpm xpmo dummy_mirror_2} {
+    set x [expr {4.4 + $position * 1.85}]
+    device $name sky130_fd_pr__pfet_01v8 $x 47.095 {w 2 l 1 nf 1 guard 0 topc 1 botc 0}
+    set mirror($name) $x
+    rect metal1 [expr {$x - 0.76}] 45.4 [expr {$x - 0.53}] 46.1
+    incr position
+}
+foreach {name side} {dummy_mirror_1 -1 dummy_mirror_2 1} {
+    set x $mirror($name)
+    rect metal1 [expr {$x + 0.53}] 45.4 [expr {$x + 0.76}] 46.1
+    rect metal1 [expr {$x + $side * 0.76}] 47.9 [expr {$x + $side * 0.4}] 48.435
+}
+rect metal1 [expr {$mirror(xpm) - 0.48}] 48.205 [expr {$mirror(xpmo) + 0.48}] 48.435
+rect metal1 [expr {$mirror(xpm) + 0.53}] 47.9 [expr {$mirror(xpm) + 0.76}] 48.435
+via_narrow [expr {$mirror(xpmo) + 0.645}] $gate_y
+via_narrow $mirror(xpmo) $m1_y x
+wire metal2 0.26 $mirror(xpmo) $m1_y [expr {$load(xn1o) + 0.645}] $m1_y
+
+# CHARGER
+# Reference between its two copies with a dummy at each end, at the foot of the vdd well and
+# next to the store drop.
+set position 0
+foreach name {dummy_charger_1 xcc_1 xcd xcc_2 dummy_charger_2} {
+    set x [expr {5.2 + $position * 1.2}]
+    device $name sky130_fd_pr__pfet_01v8_hvt $x [expr {$charger_y + 0.095}] {w 0.63 l 0.35 nf 1 guard 0 topc 1 botc 0}
+    set charger($name) $x
+    rect metal1 [expr {$x - 0.435}] 42.4 [expr {$x - 0.205}] [expr {$charger_y - 0.2}]
+    incr position
+}
+foreach {name side} {dummy_charger_1 -1 dummy_charger_2 1} {
+    set x $charger($name)
+    rect metal1 [expr {$x + 0.205}] 42.4 [expr {$x + 0.435}] [expr {$charger_y - 0.2}]
+    rect metal1 [expr {$x + $side * 0.435}] [expr {$charger_y + 0.2}] [expr {$x + $side * 0.1}] [expr {$charger_y + 0.75}]
+}
+rect metal1 [expr {$charger(xcc_1) - 0.155}] [expr {$charger_y + 0.52}] [expr {$charger(xcc_2) + 0.155}] [expr {$charger_y + 0.75}]
+rect metal1 [expr {$charger(xcd) + 0.205}] [expr {$charger_y + 0.2}] [expr {$charger(xcd) + 0.435}] [expr {$charger_y + 0.75}]
+foreach name {xcc_1 xcc_2} { via_narrow [expr {$charger($name) + 0.32}] $charger_y }
+via_narrow [expr {$charger(xcd) - 0.5}] [expr {$charger_y + 0.635}] x
+
+# CHARGER OFF
+# The inverter and xoff share the top of the vdd well; xoin stands just outside it.
+device xoff sky130_fd_pr__pfet_01v8 5.025 50.595 {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0}
+device xoi sky130_fd_pr__pfet_01v8 6.525 50.595 {w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0}
+device xoin sky130_fd_pr__nfet_01v8 9.0 50.655 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
+rect metal1 4.69 49.0 4.92 50.1
+rect metal1 6.19 49.0 6.42 50.18
+tap p 9.65 49.95 10.06 51.3
+rect metal1 9.22 50.29 9.855 50.55
+
+# offb on metal1
+rect metal1 6.63 50.3 8.895 50.55
+rect metal1 6.86 50.3 7.09 51.95
+rect metal1 4.88 51.72 7.09 51.95
+rect metal1 4.88 51.3 5.17 51.95
+rect metal1 8.665 50.3 8.895 50.71
+
+# vdd well of the left column
+tap n 4.5 42.3 11.15 42.71
+tap n 3.4 45.3 11.15 45.71
+tap n 3.4 48.85 11.15 49.26
+rect metal1 10.85 42.36 11.15 49.2
+rect nwell 3.1 41.8 11.5 49.6
+rect nwell 3.1 49.6 7.6 52.3
+
+# RESET SINK
+# xrf and xrs side by side under one rst bar, below the charger. Their sources come up the left
+# edge from the sink array under the capacitors.
+device xrf sky130_fd_pr__nfet_01v8 4.6 [expr {$reset_y + 0.155}] {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0}
+device xrs sky130_fd_pr__nfet_01v8 7.3 [expr {$reset_y + 0.155}] {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0}
+rect metal1 3.0 39.6 7.645 39.83
+rect metal1 4.5 39.0 4.7 39.7
+rect metal1 7.155 39.4 7.445 39.7
+tap p 3.6 40.1 8.4 40.51
+set rst_x 3.1
+via metal1 metal3 $rst_x 39.715
+
+# sink array
+# Three rows with xbd in the middle of the centre row and the feed-forward units beside it in
+# every row. Sources run down to the tap under each row and drains to a metal2 track over it.
+# Each row's gate bar continues over the dummies as a rail to the nref spine at the left.
+set sink_x0 3.49
+set sink_y0 11.645
+set sink_row_pitch 2.55
+set sink_rows {
+    {0.0 {D K K K K K K K K K K D}}
+    {0.5 {D D F F F B F F F D D}}
+    {0.0 {D K K K K K K K K K K D}}
+}
+set sink_name(K) xrsk
+set sink_name(F) xrfk
+set sink_name(B) xbd
+set sink_name(D) dummy_sink
+set count(K) 0
+set count(F) 0
+set count(D) 0
+for {set row 0} {$row < 3} {incr row} {
+    lassign [lindex $sink_rows $row] offset pattern
+    set y [expr {$sink_y0 + $row * $sink_row_pitch}]
+    set drains {}
+    set active {}
+    set position 0
+    foreach kind $pattern {
+        set x [expr {$sink_x0 + ($position + $offset) * 2.85}]
+        set name $sink_name($kind)
+        if {$kind ne "B"} { set name ${name}_[incr count($kind)] }
+        device $name sky130_fd_pr__nfet_01v8 $x [expr {$y + 0.155}] {w 1 l 2 nf 1 guard 0 topc 1 botc 0}
+        set source [expr {$x - 1.145}]
+        set drain [expr {$x + 1.145}]
+        rect metal1 [expr {$source - 0.115}] [expr {$y - 0.975}] [expr {$source + 0.115}] [expr {$y - 0.5}]
+        switch $kind {
+            D {
+                rect metal1 [expr {$drain - 0.115}] [expr {$y - 0.975}] [expr {$drain + 0.115}] [expr {$y - 0.5}]
+                if {$position < [llength $pattern] / 2} {
+                    rect metal1 [expr {$x - 1.26}] [expr {$y + 0.455}] [expr {$x - 0.98}] [expr {$y + 0.89}]
+                } else {
+                    rect metal1 [expr {$x + 0.98}] [expr {$y + 0.455}] [expr {$x + 1.26}] [expr {$y + 0.89}]
+                }
+            }
+            B {
+                rect metal1 [expr {$x + 0.98}] [expr {$y + 0.455}] [expr {$x + 1.26}] [expr {$y + 0.89}]
+                lappend active $x
+            }
+            default {
+                via_narrow $drain $y
+                lappend drains $drain
+                lappend active $x
+            }
+        }
+        incr position
+    }
+    rect metal1 [expr {[lindex $active 0] - 0.98}] [expr {$y + 0.66}] [expr {[lindex $active end] + 0.98}] [expr {$y + 1.26}]
+    rect metal1 1.0 [expr {$y + 1.03}] [lindex $active 0] [expr {$y + 1.26}]
+    set sink_drains($row) $drains
+    set sink_y($row) $y
+}
+for {set row 0} {$row <= 3} {incr row} {
+    set y [expr {$sink_y0 + $row * $sink_row_pitch}]
+    tap p 1.6 [expr {$y - 1.18}] 36.6 [expr {$y - 0.77}]
+    # via2 must keep clear of the MIM, so the taps meet the bottom plates in a column gap
+    via metal1 metal3 25.77 [expr {$y - 0.975}]
+}
+set nref_spine 1.15
+rect metal1 1.0 [expr {$sink_y(0) + 1.03}] 1.3 [expr {$sink_y(2) + 1.26}]
+rect metal1 36.4 0 36.9 [expr {$sink_y0 + 3 * $sink_row_pitch - 0.83}]
+rect metal1 1.75 0 2.15 10.7
+
+# drain tracks: rsx on the outer rows joined at the right end, rfx on the centre row
+set rsx_x 2.4
+set rfx_x 1.6
+foreach row {0 1 2} start [list [lindex $sink_drains(0) 0] $rfx_x $rsx_x] {
+    wire metal2 0.26 $start $sink_y($row) [lindex $sink_drains($row) end] $sink_y($row)
+}
+set x [lindex $sink_drains(0) end]
+wire metal2 0.26 $x $sink_y(0) $x $sink_y(2)
+wire metal2 0.26 $rsx_x $sink_y(2) $rsx_x 37.7 7.08 37.7
+rect metal1 6.965 37.55 7.195 38.2
+via_narrow 7.08 37.7
+wire metal2 0.26 $rfx_x $sink_y(1) $rfx_x $reset_y 3.955 $reset_y
+via_narrow 3.955 $reset_y
+
+# BLEED
+# Eight rows of two. The two units of a row share their middle diffusion and neighbouring rows
+# share a gate bar, so only the row ends are wired, in a meander from store at the top right to
+# vss at the bottom right.
+set bleed_x 8.5
+set bleed_y0 20.8
+set bleed_pitch 0.97
+set bleed_step 10.29
+for {set row 0} {$row < 8} {incr row} {
+    set y [expr {$bleed_y0 + (7 - $row) * $bleed_pitch}]
+    set first [expr {2 * $row + 1}]
+    set right [expr {$bleed_x + $bleed_step}]
+    if {$row % 2 == 0} {
+        set order [list xbl$first $right xbl[expr {$first + 1}] $bleed_x]
+    } else {
+        set order [list xbl$first $bleed_x xbl[expr {$first + 1}] $right]
+    }
+    foreach {name x} $order { device $name sky130_fd_pr__nfet_01v8 $x $y {w 0.42 l 10 nf 1 guard 0} }
+    set bleed_row_y($row) $y
+}
+set bleed_left [expr {$bleed_x - 5.145}]
+set bleed_right [expr {$bleed_x + $bleed_step + 5.145}]
+for {set row 0} {$row < 7} {incr row} {
+    set x [expr {$row % 2 == 0 ? $bleed_left : $bleed_right}]
+    via_narrow $x $bleed_row_y($row)
+    via_narrow $x $bleed_row_y([expr {$row + 1}])
+    wire metal2 0.26 $x $bleed_row_y($row) $x $bleed_row_y([expr {$row + 1}])
+}
+for {set level 0} {$level <= 8} {incr level} {
+    set y [expr {$bleed_y0 - 0.485 + $level * $bleed_pitch}]
+    rect metal1 [expr {$bleed_x + 4.9}] [expr {$y - 0.115}] [expr {$bleed_x + 5.39}] [expr {$y + 0.115}]
+    via_narrow $bleed_x $y
+}
+set y [expr {$sink_y(2) + 0.96}]
+via_narrow $bleed_x $y
+wire metal2 0.26 $bleed_x $y $bleed_x [expr {$bleed_y0 - 0.485 + 8 * $bleed_pitch}]
+tap p 3.0 28.42 24.3 28.83
+via metal1 metal3 12.77 28.625
+via_narrow $bleed_right $bleed_row_y(7)
+wire metal2 0.26 $bleed_right $bleed_row_y(7) 25.77 $bleed_row_y(7)
+via metal2 metal3 25.77 $bleed_row_y(7)
+
+# STORAGE
+# The bottom plates share one metal3 sheet on vss and the top plates meet on a metal4 bar in the
+# gap between the rows. Store drops at the left for the reset switch and the charger, and in the
+# middle for the bleed chain, from which a metal4 bar runs over the filter node to the pin.
+set storage {{0 0 xcs1} {1 0 xcs2} {2 0 xcs3} {0 1 xcs4} {1 1 xcs5}}
+foreach unit $storage {
+    lassign $unit column row name
+    set x [lindex $cap_columns $column]
+    device $name sky130_fd_pr__cap_mim_m3_1 $x [lindex $cap_rows $row] {w 11 l 11}
+    if {$row == 0} {
+        rect metal4 [expr {$x - 3.0}] 21.8 [expr {$x + 1.0}] 23.1
+    } else {
+        rect metal4 [expr {$x - 3.0}] 23.1 [expr {$x + 1.0}] 24.4
+    }
+}
+rect metal3 0.57 10.9 39.43 35.3
+rect metal4 0.8 22.7 37.5 23.5
+
+rect metal4 10.7 34.8 11.3 37.2
+via metal2 metal4 $store_x $drop_y
+wire metal2 0.26 $store_x $drop_y $store_x $charger_y
+wire metal2 0.26 [expr {$charger(xcc_1) + 0.32}] $charger_y $store_x $charger_y
+via_narrow 7.52 $reset_y
+wire metal2 0.26 7.52 $reset_y $store_x $reset_y
+
+via_narrow $bleed_right $bleed_row_y(0)
+wire metal2 0.26 $bleed_right $bleed_row_y(0) $bleed_right $drop_y
+via metal2 metal4 $bleed_right $drop_y
+rect metal4 [expr {$bleed_right - 0.35}] 34.8 [expr {$bleed_right + 0.35}] 38.5
+rect metal4 [expr {$bleed_right - 0.35}] 37.9 39.8 38.5
+via metal2 metal4 39.5 38.2
+wire metal2 0.4 39.5 38.2 39.5 40.0
+pin store metal2 39.0 39.7 40.0 40.3
+
+# GATE NODE
+# One metal2 line up the left column from xrf past the charger and the mirror to xoff, with a
+# branch across the loads to xn2o.
+via_narrow $gate_x $reset_y
+via_narrow $gate_x 50.5
+wire metal2 0.26 $gate_x $reset_y $gate_x 50.5
+wire metal2 0.26 [expr {$charger(xcd) - 0.5}] [expr {$charger_y + 0.635}] $gate_x [expr {$charger_y + 0.635}]
+wire metal2 0.26 $gate_x $gate_y [expr {$load(xn2o) + 0.645}] $gate_y
+
+# CONTROLS
+# rst and off come down the left edge on metal3, away from store and sense.
+set off_x 2.0
+via_narrow 6.525 51.24 x
+via_narrow 9.0 50.985 x
+wire metal2 0.26 6.525 51.24 6.525 52.6
+wire metal2 0.26 9.0 50.985 9.0 52.6
+wire metal2 0.26 $off_x 52.6 9.0 52.6
+via metal2 metal3 $off_x 52.6
+wire metal3 0.3 $off_x 52.6 $off_x 85.9
+wire metal3 0.3 $rst_x 39.715 $rst_x 85.9 3.9 85.9
+foreach {net x} [list off $off_x rst 3.9] {
+    via metal2 metal3 $x 85.9
+    pin $net metal2 [expr {$x - 0.2}] 86.0 [expr {$x + 0.2}] 86.5
+}
+
+# BIAS LINES
+set ib_x 0.6
+wire metal2 0.26 $ib_x 9.7 $ib_x [expr {$bias_bottom - 0.32}] $bias_first [expr {$bias_bottom - 0.32}]
+via_narrow $bias_first [expr {$bias_bottom - 0.32}] x
+pin ib_pd metal2 [expr {$ib_x - 0.2}] 9.5 [expr {$ib_x + 0.2}] 10.0
+wire metal2 0.26 $nref_x [expr {$bias_bottom + 0.5}] $nref_x 59.8 $nref_spine 59.8 $nref_spine 17.85
+via_narrow $nref_spine 17.85
+
+# SUPPLIES
+# vss reaches the upper NMOS through a metal3 finger of the bottom-plate sheet, and vdd reaches
+# the left column through a metal3 riser from the bias row.
+rect metal3 12.3 35.0 13.2 51.0
+via metal1 metal3 12.85 44.025
+via metal1 metal3 8.2 40.305
+wire metal3 0.46 8.2 40.305 12.3 40.305
+via metal1 metal2 9.855 50.42
+wire metal2 0.26 9.855 50.42 12.75 50.42
+via metal2 metal3 12.75 50.42
+rect metal1 2.9 [expr {$bias_top + 0.46}] 3.3 100
+rect metal1 37.4 [expr {$bias_top + 0.46}] 37.8 100
+via metal1 metal3 $store_x 49.055
+via metal1 metal3 $store_x [expr {$bias_top + 0.605}]
+wire metal3 0.3 $store_x 49.055 $store_x [expr {$bias_top + 0.605}]
+
+write_cell akips_peakdet
+quit -noprompt
