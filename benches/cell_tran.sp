@@ -43,7 +43,7 @@ chold store 0 1p
 .control
 set num_threads=1
 save v(out) v(hit) v(vin) v(store) v(vdd)
-tran 0.1n 2u
+tran 0.5n 2u
 
 * PREAMPLIFIER
 meas tran base find v(out) at=0.99u

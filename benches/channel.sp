@@ -6,7 +6,7 @@ Akips channel through a refresh and two 1.6 fC hits, run by the hold controller
 .model holdctl d_cosim simulation="ivlng" delay=12n sim_args=["$ROOT/build/cosim/akips_channel.vvp" "+ack_ns=1000"]
 
 * TIMING
-.param t1=6.4u t2=18.8u tstop=20.3u
+.param t1=6.4u t2=17.0u tstop=17.5u
 .csparam t1={t1}
 .csparam t2={t2}
 .csparam tstop={tstop}

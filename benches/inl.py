@@ -19,12 +19,15 @@ ABOVE_RANGE_FC = 32.0
 
 # RUN LENGTH
 # Each run stops once the channel has re-armed after its last hit (the sequencer's done), and never
-# later than LONGEST. A channel that never re-arms fails the run through its t_rearm measure.
+# later than LONGEST. A channel that never re-arms fails the run through its t_rearm measure. The
+# sweep's charges between the smallest and full scale stop READOUT after their hit, once the readout
+# has released the hold: their recovery is that of the others, which run whole.
 CYCLE = 20e-9
 FIRST_HIT = 1.0e-6
 AFTER_REFRESH = 6.5e-6
 ACK_NS = 200
 LONGEST = 60e-6
+READOUT = 1.5e-6
 
 # Parallel ngspice runs, each on one thread.
 WORKERS = 3
@@ -54,7 +57,7 @@ def reset_source(pulses):
 
 
 def write_deck(folder, name, hits, armings, pulses=(), park=None, samples=1, nodes=(), ack_ns=ACK_NS, late=None,
-               rearm=2):
+               rearm=2, whole=True):
     """A whole-cycle deck of the channel and its controller; the figures are echoed as name = value."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -69,7 +72,7 @@ def write_deck(folder, name, hits, armings, pulses=(), park=None, samples=1, nod
         "let before_open = t_open - 1e-9",
         "meas tran gate_drive find drive at=$&before_open",
         f"meas tran t_ready when v(busy)=0.9 fall={rearm - 1}",
-        f"meas tran t_rearm when v(busy)=0.9 fall={rearm}",
+        *([f"meas tran t_rearm when v(busy)=0.9 fall={rearm}"] if whole else []),
         "meas tran gate_max max v(xrig.xch.xsw.gate)",
     ]
     for index in range(1, samples + 1):
@@ -79,8 +82,8 @@ def write_deck(folder, name, hits, armings, pulses=(), park=None, samples=1, nod
     late = first + 0.15e-6 if late is None else late
     measures.append(f"meas tran aout_late find v(aout) at={late:.4e}")
     echo = " ".join(f"{value} = $&{value}" for value in
-                    ["out0", "fol0", "out_peak", "gate_drive", "gate_max", "hold1", "t_ready", "t_rearm",
-                     "aout_late"] + [f"t_sample{i}" for i in range(1, samples + 1)] + [f"aout{i}" for i in range(1, samples + 1)])
+                    ["out0", "fol0", "out_peak", "gate_drive", "gate_max", "hold1", "t_ready"]
+                    + (["t_rearm"] if whole else []) + ["aout_late"] + [f"t_sample{i}" for i in range(1, samples + 1)] + [f"aout{i}" for i in range(1, samples + 1)])
     probes = " ".join(f"v({net})" for net in nodes)
     text = f"""* {name}
 .include {header}
@@ -104,8 +107,8 @@ vpark park 0 {park}
 
 .control
 set num_threads=1
-stop when v(done) gt 0.9
-tran {STEP:g} {LONGEST:.4e}
+{"stop when v(done) gt 0.9" if whole else ""}
+tran {STEP:g} {(LONGEST if whole else first + READOUT):.4e}
 {chr(10).join(measures)}
 echo "{echo}"
 set wr_vecnames
@@ -129,7 +132,8 @@ def run(folder, name, hits, armings, lost_ok=False, **options):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
     samples = options.get("samples", 1)
-    names = ["out0", "fol0", "out_peak", "gate_drive", "gate_max", "hold1", "t_ready", "t_rearm", "aout_late"] \
+    names = ["out0", "fol0", "out_peak", "gate_drive", "gate_max", "hold1", "t_ready"] \
+        + (["t_rearm"] if options.get("whole", True) else []) + ["aout_late"] \
         + [f"aout{i}" for i in range(1, samples + (0 if lost_ok else 1))]
     figures = measure.read_figures(log, names)
     if lost_ok:
@@ -164,10 +168,10 @@ def switch_nets():
 
 
 def model_charges(folder, nodes):
-    """Only the model's five charges, one whole cycle each, as on a flat extraction of the whole channel."""
+    """Only the model's five charges, each up to its readout, as on a flat extraction of the whole channel."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {charge: pool.submit(run, folder, f"hit_{charge:g}fc".replace(".", "p"), [(charge, FIRST_HIT)], 2,
-                                    park="0.2" if charge >= 8.0 else None, nodes=nodes)
+                                    park="0.2" if charge >= 8.0 else None, nodes=nodes, whole=False)
                 for charge in MODEL_CHARGES_FC}
         results = {charge: job.result() for charge, job in jobs.items()}
     steps = [results[charge]["aout1"] - results[charge]["fol0"] for charge in MODEL_CHARGES_FC]
@@ -199,14 +203,17 @@ def main():
     # re-arm time places their second hit.
     late = FIRST_HIT + 1.0e-6
     second = FIRST_HIT + 0.4e-6
+    whole_cycles = [FULL_SCALE_FC, CHARGES_FC[0], ABOVE_RANGE_FC]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        # The 1.6 fC hit is read out late as well, as the reference of the pile-up case below.
+        # Full scale goes first, as the history cases wait for its re-arm. The 1.6 fC hit is read out
+        # late as well, as the reference of the pile-up case below.
         sweep = {}
-        for charge in CHARGES_FC + [ABOVE_RANGE_FC]:
+        for charge in whole_cycles + [charge for charge in CHARGES_FC if charge not in whole_cycles]:
             park = "0.2" if charge >= 8.0 else None
             name = f"hit_{charge:g}fc".replace(".", "p")
             timing = {"ack_ns": 1000, "late": late} if charge == CHARGES_FC[0] else {}
-            sweep[charge] = pool.submit(run, folder, name, [(charge, FIRST_HIT)], 2, park=park, nodes=nodes, **timing)
+            sweep[charge] = pool.submit(run, folder, name, [(charge, FIRST_HIT)], 2, park=park, nodes=nodes,
+                                        whole=charge in whole_cycles, **timing)
 
         # SECOND HIT DURING A HOLD
         # The 16 fC hit comes after readout start and well before ack. The buffer output just before ack

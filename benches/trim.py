@@ -20,6 +20,10 @@ FULL_SCALE_C = 16e-15
 QUIET_S = 6.3e-6
 FULL_SCALE_STOP_S = 80e-6
 
+# A step limit of 2 ns puts the threshold between the same two charges, 15 e- apart, as 1 ns, in half
+# the time.
+SEARCH_STEP_S = 2e-9
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 DECK = """Trim search of the discriminator threshold
@@ -27,9 +31,7 @@ DECK = """Trim search of the discriminator threshold
 .include "@NETLIST@"
 .include "kit_cells.spice"
 .include "@ROOT@/benches/sensor.sp"
-
-* SEARCH PARAMETERS
-.param q=1f code=32
+.include "nodeset.sp"
 
 * SUPPLY, RESET AND BIAS
 * rst_n is low through the operating point, because the reference floats while hit is high.
@@ -43,18 +45,19 @@ vbuf park ib_buf 0
 
 * SENSOR AND PREAMPLIFIER
 xsensor in 0 akips_sensor
-xhit in 0 akips_hit q={q} t=20n
+xhit in 0 akips_hit q=0 t=20n
 xpre vdd 0 in inode inode out ib_pre ib_fb akips_preamp
 cw_out out 0 16.2f
 cpd out 0 100f
 
 * THRESHOLD CODE
-vb5 b5 0 {vdd*floor(code/32)}
-vb4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vb3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb0 b0 0 {vdd*(code-2*floor(code/2))}
+* Code 32 for the first operating point; the search alters the bits and the hit's charge.
+vb5 b5 0 {vdd}
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
 
 * DISCRIMINATOR
 xdisc vdd 0 out rst_n hit_core ib_disc trim_p trim_n akips_disc
@@ -62,6 +65,10 @@ xdac vdd 0 b5 b4 b3 b2 b1 b0 ib_dac trim_p trim_n akips_thdac
 xbhit hit_core 0 0 vdd vdd hit sky130_fd_sc_hd__buf_2
 .end
 """
+
+
+# The hit of akips_hit in benches/sensor.sp, a 1 ns current pulse with 100 ps edges, at 20 ns
+HIT_PULSE = "alter @i.xhit.iq[pulse] = [ 0 {amplitude:.6e} 20n 100p 100p 900p 1 ]"
 
 
 class SimulationError(RuntimeError):
@@ -162,8 +169,31 @@ def dead_time(rise_s, fall_s):
 
 # NGSPICE SESSION
 
+def nodesets(printed):
+    """.nodeset lines from ngspice's print of an operating point, for every node voltage in it."""
+    lines = []
+    for line in printed.splitlines():
+        match = re.match(rf"^\s*([A-Za-z0-9_.\[\]]+)\s*=\s*({NUMBER})\s*$", line)
+        if match and "#" not in match.group(1) and not match.group(1).startswith("@"):
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise SimulationError("the operating point printed no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+def code_levels(code, vdd):
+    """The bit sources' levels for a code, most significant bit first."""
+    if not 0 <= code <= TOP_CODE:
+        raise ValueError(f"code {code} is outside the DAC")
+    return [vdd * ((code >> bit) & 1) for bit in range(5, -1, -1)]
+
+
 class Session:
-    """One ngspice process fed with commands, so that the mismatch sample holds for the whole search."""
+    """One ngspice process fed with commands, so that the mismatch sample holds for the whole search.
+
+    The search alters the hit and the code bits rather than re-reading the deck, and starts every
+    operating point from the first one's node voltages (nodeset.sp), which saves ngspice's gmin
+    stepping on each transient."""
 
     def __init__(self, deck, log):
         self.log = open(log, "w")
@@ -189,13 +219,26 @@ class Session:
             lines.append(line)
         raise SimulationError("ngspice stopped in the middle of a search")
 
-    def transient(self, charge, code, stop, step, measures):
+    def transient(self, charge, code, vdd, stop, step, measures, until_rearm=None, until_fired=None):
+        """One transient. With until_fired (a level of hit) it stops as hit passes it; with until_rearm
+        (the hit's middle level) it ends a quiet wait after hit falls."""
         self.transients += 1
         start = time.monotonic()
-        text = self.send([f"alterparam q={charge:.6e}", f"alterparam code={code}", "reset",
-                          "save v(hit) v(out) v(xdisc.ref)", f"tran {step:g} {stop:g}", *measures])
+        run = ["delete all", f"tran {step:g} {stop:g}"]
+        if until_fired is not None:
+            run = ["delete all", f"stop when v(hit) > {until_fired:g}", f"tran {step:g} {stop:g}"]
+        if until_rearm is not None:
+            run = [*run[:-1], f"stop when v(hit) > {until_rearm:g}", run[-1], "delete all", f"stop when v(hit) < {until_rearm:g}",
+                   "resume", f"meas tran fall_seen when v(hit)={until_rearm:g} fall=1",
+                   f"let until = fall_seen + {QUIET_S + 100e-9:g}", "delete all", "stop when time > $&until", "resume"]
+        bits = [f"alter vb{bit} dc = {level:g}" for bit, level in zip(range(5, -1, -1), code_levels(code, vdd))]
+        text = self.send([HIT_PULSE.format(amplitude=charge / 1e-9), *bits, "save v(hit) v(out) v(xdisc.ref)",
+                          *run, *measures])
         self.log.write(f"* transient {self.transients} took {time.monotonic() - start:.1f} s\n")
-        if "No. of Data Rows" not in text:
+        stops = text.count("condition met")
+        finished = "No. of Data Rows" in text or (until_fired is not None and stops == 1) or \
+            (until_rearm is not None and stops >= 3)
+        if not finished:
             raise SimulationError("a transient produced no data")
         return text
 
@@ -217,13 +260,24 @@ def main():
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     (folder / "kit_cells.spice").write_text(kit_cell(library.read_text(), "sky130_fd_sc_hd__buf_2"))
 
+    # FIRST OPERATING POINT
+    # A run of its own, at code 32 with no hit, whose node voltages start every later one.
+    (folder / "nodeset.sp").write_text("")
+    first = Session(deck, folder / "operating_point.log")
+    try:
+        printed = first.send(["op", "print all"])
+    finally:
+        first.close()
+    (folder / "nodeset.sp").write_text(nodesets(printed))
+
     session = Session(deck, folder / "trim.log")
     try:
         def fires_at(code):
             def fires(electrons):
                 if session.transients >= MAX_TRANSIENTS:
                     raise SimulationError(f"the search needs more than {MAX_TRANSIENTS} transients")
-                out = session.transient(electrons * ELECTRON, code, 150e-9, 1e-9, ["meas tran hit_max max v(hit)"])
+                out = session.transient(electrons * ELECTRON, code, vdd, 150e-9, SEARCH_STEP_S,
+                                        ["meas tran hit_max max v(hit)"], until_fired=0.6 * vdd)
                 return measured(out, "hit_max") > 0.5 * vdd
             return fires
 
@@ -256,10 +310,10 @@ def main():
         # The output is compared with the reference where the channel re-arms, the controller's quiet
         # wait after the discriminator falls on the tail of a 16 fC hit, and the change of their
         # difference is referred to the input with this hit's own gain. The release margin is the output
-        # above the reference as hit falls. The run goes on to 80 us, because the tail of a slow sample
-        # stays above the release point for up to about 35 us.
+        # above the reference as hit falls. The run stops 0.1 us after the re-arm point, and is allowed
+        # up to 80 us, because the tail of a slow sample stays above the release point for up to 35 us.
         middle = 0.5 * vdd
-        out = session.transient(FULL_SCALE_C, code, FULL_SCALE_STOP_S, 20e-9, [
+        out = session.transient(FULL_SCALE_C, code, vdd, FULL_SCALE_STOP_S, 20e-9, until_rearm=middle, measures=[
             "meas tran out_before find v(out) at=15n",
             "meas tran ref_before find v(xdisc.ref) at=15n",
             "meas tran out_peak max v(out) from=15n to=200n",
