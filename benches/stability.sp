@@ -35,16 +35,16 @@ xpre2 vdd vss in2 inode2 inode2 out2 ib_pre2 ib_fb2 akips_preamp
 cwire_out2 out2 vss 16.2f
 vrst rst vss 0
 voff off vss 0
-vtrk trk vss {vdd}
+vtrk trk vss 0
 xpd vdd vss out2 store sense rst off ib_pd2 akips_peakdet
 vpprobe sense store dc 0 ac 0
 ipprobe vss sense dc 0 ac 0
 iload store vss {iload}
-xsw vdd vss store hold trk akips_bootsw
-* The switch is held closed, so its bootstrap charge is not set by any DC path. The guess puts the
-* gate a precharged capacitor above the storage, where the controller leaves it.
-.nodeset v(xsw.gate)=1.9 v(xsw.top)=1.9 v(xsw.bot)=0.6 v(store)=0.6 v(hold)=0.6
-xhold hold vss akips_holdcap
+* The switch's two sides and the hold capacitor stand on store, as the closed switch puts them, while
+* trk stays low, so the bootstrap capacitor is precharged and the operating point is defined in DC. The
+* closed switch's 300 Ohm against 1 pF would add a zero near 500 MHz, two decades above the crossover.
+xsw vdd vss store store trk akips_bootsw
+xhold store vss akips_holdcap
 
 .control
 set num_threads=1
@@ -65,6 +65,12 @@ let preamp_pm_deg = 180 + preamp_phase
 let preamp_ugf_mhz = preamp_ugf/1e6
 echo "preamp_pm_deg = $&preamp_pm_deg"
 echo "preamp_ugf_mhz = $&preamp_ugf_mhz"
+
+* SWITCH DRIVE
+* The precharged bootstrap capacitor, which becomes the switch's gate drive as it closes
+op
+let switch_drive = v(xsw.top) - v(xsw.bot)
+echo "switch_drive_v = $&switch_drive"
 
 * LOAD POINTS
 * The loop's vectors live in the const plot, so every analysis below can see them.

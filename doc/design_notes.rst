@@ -508,3 +508,52 @@ Controller power
   200 ns. The model now decays over the step before it adds the hit, and the bench reads 0 failures.
 - ``cell`` is a keyword for Yosys's slang front end, so the clock gate's instance is ``kit_gate``.
 
+
+The drawn channel
+-----------------
+
+Figures in this part come from ``signoff sim`` runs of single benches and from ``signoff extract`` while
+the cells were drawn, at tt unless a corner is named.
+
+Layout scripts
+~~~~~~~~~~~~~~
+
+- The shared file's snapping procedure was first named ``snap``, which is also a Magic command that the
+  kit's device generators call. The generators then failed with "wrong # args", Magic went on, and
+  every cell was written without its devices. It is now ``on_grid``, and the cell rule of the
+  Makefile deletes the old GDS first, so a script that stops writes nothing.
+- A contact drawn around a centre off the 5 nm grid came out 5 nm short (0.165 um). Magic then writes
+  no cut for it, and the kit buffers' inputs were open in the assembled LVS while Magic's own
+  extraction of the saved cell found them connected. Via centres are now put on the grid before the
+  pads are drawn.
+- With the metal3 pad of a via2 at 0.46 um, a via on a digital track reached within 0.27 um of the
+  next track at a 0.7 um pitch. The pad is now 0.40 um, the track's width. The peak detector's first
+  drawing had a via stack beside a storage unit that relied on the larger pad for the metal3 minimum
+  area; its second drawing moved it.
+- Magic gives a MOS whose drain and source are one net the whole net's junction area on one terminal.
+  The switch's dummy now has diffusions of its own, and the extraction reports no missing terminal,
+  but its ``as`` still reads 2.03 um2 (all of ``b``'s diffusion) beside its own ``ad`` of 0.725 um2, so
+  ``b``'s junction is simulated 64 % larger than drawn. The dummy's width was not retuned on this
+  netlist; the item stays open (``signoff/pending``).
+
+Simulating the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Magic extracts every finger as a device. The preamplifier's 23 schematic devices became 157 and the
+  follower's 22 became 171, and the ``channel`` bench at tt took 423 s against 211 s with the
+  schematic front end. The netlist that the configurations simulate now has each group of parallel
+  fingers that the schematic writes as one device of ``m`` fingers back as that device
+  (``layout/merge_fingers.py``). The DAC's unit sources, which the schematic keeps apart so each draws
+  its own mismatch, and the fingers of a wide device split in the layout stay separate. The ``channel``
+  bench then took 211 s again, and its figures moved by at most 0.07 % (``carried_pct`` 91.54 against
+  91.47, ``recovered_mv`` -0.0071 against -0.0068).
+- The trim search took 100 s a sample on the extracted front end against 44 s on the schematic.
+  ``reset`` re-reads the whole deck (1.9 s) and every operating point needed ngspice's gmin stepping
+  (2090 iterations, 2 s). The search now alters the hit source and the code bits instead, starts every
+  operating point from the node voltages of one first operating point (7 iterations), takes a 2 ns
+  step limit, which put the threshold between the same two charges 15 e- apart as 1 ns, and stops a
+  transient as soon as ``hit`` fires. The full-scale transient stops just after the re-arm point
+  instead of at 80 us. A sample now takes 64 s at tt with the same code and threshold.
+- The extracted preamplifier carries 70 fF of wiring on ``out`` and 11 fF on the input gate, and its
+  rise at 1.6 fC went from 5.3 to 6.6 ns at slow_hot against the 7 ns limit. Its gain fell from 14.5 to
+  13.1 mV/fC at tt, part of it the 3.7 fF of extracted capacitance beside the feedback capacitor.

@@ -37,10 +37,10 @@ foreach entry $cells {
 # Where each cell brings a band net to the band's edge, from the cell scripts.
 set quiet_pins {
     xpre  {out 64.485 ib_pre 37.3 ib_fb 24.125}
-    xbias {ib_pd 2.535 ib_buf 4.415 ib_pre 6.3 ib_fb 7.585 ib_disc 9.575 ib_dac 12.745}
+    xbias {ib_pre 2.6 ib_buf 3.8 ib_disc 5.3 ib_dac 7.1 ib_pd 8.6 ib_fb 12.59}
     xdisc {vin 3.75 ib_disc 5.8}
     xdac  {ib_dac 3.9}
-    xpd   {in 38.0 ib_pd 0.6}
+    xpd   {in 28.45 ib_pd 0.6}
     xbuf  {ib_buf 6.8}
 }
 set digital_pins {
@@ -154,7 +154,7 @@ proc cell_pin {x y dx} {
     via metal1 metal3 [expr {$x + $dx}] $y
     return [expr {$x + $dx}]
 }
-set edge [expr {$cells_x + 0.46 + 1.84 + 4.0}]
+set edge [expr {$cells_x + 0.46 + 1.84 + 2.8}]
 set k 0
 foreach entry $buffers {
     lassign $entry name kind core port direction

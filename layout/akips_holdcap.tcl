@@ -1,6 +1,6 @@
 source layout/akips_kit.tcl
 
-set width 32.0
+set width 30.0
 set hold_y 40.0
 start_cell akips_holdcap
 straps $width
@@ -10,7 +10,7 @@ straps $width
 # outer edge and the four top plates face the middle, where they join.
 set unit {w 11 l 11}
 set rows {33.5 46.5}
-set columns {{9.2 E} {22.8 N}}
+set columns {{8.2 E} {21.8 N}}
 set k 0
 foreach y $rows {
     foreach column $columns {
@@ -22,15 +22,15 @@ foreach y $rows {
 # SHIELD
 # The bottom plates share one metal3 sheet over a metal2 sheet, both on vss, so the hold node sees
 # only vss below it.
-rect metal3 2.77 27.8 29.23 52.2
-rect metal2 2.77 27.8 29.23 52.2
-foreach x {3.3 28.7} { via_row metal2 metal3 $x 28.4 $x 51.6 1.0 }
-rect metal2 2.77 0 29.23 27.8
+rect metal3 1.77 27.8 28.23 52.2
+rect metal2 1.77 27.8 28.23 52.2
+foreach x {2.3 27.7} { via_row metal2 metal3 $x 28.4 $x 51.6 1.0 }
+rect metal2 1.77 0 28.23 27.8
 
 # TOP PLATES
 # Each top plate comes to the gap between the rows on metal4, and the gap's bar leaves the array at
 # both ends, where it drops to the metal2 pins clear of the sheet.
-foreach x {12.0 20.0} {
+foreach x {11.0 19.0} {
     wire metal4 0.8 $x [expr {[lindex $rows 0] + 4.0}] $x [expr {[lindex $rows 1] - 4.0}]
 }
 wire metal4 0.6 1.0 $hold_y [expr {$width - 1.0}] $hold_y

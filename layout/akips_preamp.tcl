@@ -36,72 +36,91 @@ rect metal4 0.495 42.6 25.105 45.0
 rect metal4 29.615 42.6 54.225 45.0
 rect metal4 0.495 43.5 54.225 44.1
 
-device xcf sky130_fd_pr__cap_mim_m3_1 61.0 51.5 {w 5.33 l 5.33}
+device xcf sky130_fd_pr__cap_mim_m3_1 62.1 51.5 {w 5.33 l 5.33}
 
 # INPUT NODE
-# Cf's top plate joins Cc's beside it, and the node runs under Cf to its pin.
-rect metal4 54.0 51.4 58.2 52.6
-rect metal4 54.0 47.7 74.6 48.3
+# A narrow fourth-metal strap joins Cf's top plate to Cc's, and the replica's feedback device
+# rises into Cf's plate from below, where the strap to the pin begins.
+rect metal4 54.0 51.35 59.1 51.65
+rect metal4 62.915 47.85 74.6 48.15
 via metal2 metal4 74.4 48.0
 pin inode metal2 74.0 47.7 75.0 48.3
 
 # INPUT
-# The gate contacts alternate between the ends of the fingers, so the gate is a loop of
-# first metal around the right end of the device that continues down to its pin.
-device xm1 sky130_fd_pr__nfet_01v8_lvt 65.4 58.55 {w 5 l 0.15 nf 22 guard 1 viagl 100}
+# The source and drain pads stop short of the gate contacts, so that their bars run along the
+# middle of the fingers. The gate contacts alternate between the ends of the fingers, and the two
+# gate bars meet on a first-metal loop clear of the guard ring.
+device xm1 sky130_fd_pr__nfet_01v8_lvt 65.4 58.55 {w 5 l 0.15 nf 22 guard 1 viagl 100 viasrc -30 viadrn +30}
 for {set k 0} {$k <= 22} {incr k} {
-    set x [expr {60.12 + 0.48 * $k}]
-    via metal1 metal2 $x [expr {$k % 2 ? 60.85 : 56.25}]
+    via metal1 metal2 [expr {60.12 + 0.48 * $k}] [expr {$k % 2 ? 59.65 : 57.45}]
 }
-rect metal2 55.94 56.05 70.88 56.45
-rect metal2 60.4 60.65 70.4 61.05
-rect metal1 59.435 56.05 60.235 56.45
-rect metal1 60.2 55.66 71.65 55.89
-rect metal1 60.7 61.21 71.65 61.44
-rect metal1 71.4 49.85 71.65 61.44
-rect metal1 71.4 49.85 74.6 50.15
+wire metal2 0.4 56.14 57.45 70.68 57.45
+wire metal2 0.3 60.6 59.65 70.2 59.65
+via metal1 metal2 59.55 57.45
+rect metal1 60.2 55.66 72.45 55.89
+rect metal1 60.7 61.21 72.45 61.44
+rect metal1 72.15 49.85 72.45 61.44
+rect metal1 72.15 49.85 74.6 50.15
 via metal1 metal2 74.4 50.0
 pin gate metal2 74.0 49.7 75.0 50.3
 
-# The source bar drops to the tap bar under the replica row.
-wire metal2 0.8 59.0 56.25 59.0 43.1
+# The sources of both input devices drop to the tap bar under the replica row.
+wire metal2 0.8 57.3 57.45 57.3 43.1
 
 # CASCODE
-device xm2 sky130_fd_pr__nfet_01v8 65.5 66.0 {w 5 l 0.5 nf 17 guard 1 topc 1 botc 0 viagl 100}
+device xm2 sky130_fd_pr__nfet_01v8 66.6 66.0 {w 5 l 0.5 nf 17 guard 1 topc 1 botc 0 viagl 100 viadrn 10 viasrc +10}
 for {set k 0} {$k <= 17} {incr k} {
-    set x [expr {58.785 + 0.79 * $k}]
-    via metal1 metal2 $x [expr {$k % 2 ? 68.145 : 63.545}]
+    via metal1 metal2 [expr {59.885 + 0.79 * $k}] [expr {$k % 2 ? 63.735 : 65.845}]
 }
-rect metal2 58.585 63.345 71.625 63.745
-rect metal2 59.375 67.945 73.45 68.345
-rect metal1 58.95 68.505 72.05 68.735
-foreach x {62.0 68.0} { wire metal2 0.4 $x 60.85 $x 63.545 }
+wire metal2 0.3 58.7 65.845 72.525 65.845
+wire metal2 0.3 60.675 63.735 73.315 63.735
+rect metal1 60.05 68.505 73.15 68.735
+foreach x {62.0 68.0} { wire metal2 0.3 $x 59.65 $x 63.735 }
 rect metal1 58.1 61.6 59.665 63.0
 
-# The output leaves the cascode's right end for the bottom plate of Cf.
-wire metal2 0.3 73.3 68.145 73.3 52.0
-via metal2 metal3 73.3 52.0
-rect metal3 64.4 51.8 73.5 52.2
-
 # LOAD
-# Each row carries its own source and drain bars; the sources reach the ring on the right,
-# which is the supply, and the drains meet on a third-metal column above the cascode.
-device xm3 sky130_fd_pr__pfet_01v8 54.65 76.2 {w 1.25 l 2 nf 17 m 4 guard 1 topc 1 botc 0 viagr 100}
-for {set row 0} {$row < 4} {incr row} {
-    set bottom [expr {72.285 + 2.075 * $row}]
-    for {set k 0} {$k <= 17} {incr k} {
-        set x [expr {35.185 + 2.29 * $k}]
-        via metal1 metal2 $x [expr {$bottom + ($k % 2 ? 0.2 : 1.05)}]
+# Four rows of seventeen fingers face each other in pairs, so that each pair's drains meet on a
+# short first-metal bar in the gap between its rows, away from the gate bars. The sources rise on
+# second metal to the tap strip above the array.
+set load_finger {w 1.25 l 2 nf 17 guard 0 topc 1 botc 0 viadrn +10 viasrc -10}
+set load_pairs {73.94 75.85 78.09 80.0}
+set k 0
+foreach {lower upper} $load_pairs {
+    device xm3_[incr k] sky130_fd_pr__pfet_01v8 54.65 $lower $load_finger S
+    device xm3_[incr k] sky130_fd_pr__pfet_01v8 54.65 $upper $load_finger N
+    set middle [expr {($lower + $upper) / 2.0}]
+    for {set finger 0} {$finger <= 17} {incr finger} {
+        set x [expr {35.185 + 2.29 * $finger}]
+        if {$finger % 2} {
+            via metal1 metal2 $x [expr {$lower - 0.3}]
+            via metal1 metal2 $x [expr {$upper + 0.3}]
+        } else {
+            rect metal1 [expr {$x - 0.115}] [expr {$lower + 0.345}] [expr {$x + 0.115}] [expr {$upper - 0.345}]
+        }
     }
-    rect metal2 37.275 $bottom 74.315 [expr {$bottom + 0.4}]
-    rect metal2 34.985 [expr {$bottom + 0.85}] 72.025 [expr {$bottom + 1.25}]
-    rect metal1 74.0 [expr {$bottom + 0.3}] 74.8 [expr {$bottom + 1.0}]
-    rect metal1 34.55 [expr {$bottom + 1.455}] 73.95 [expr {$bottom + 1.685}]
-    via metal2 metal3 62.665 [expr {$bottom + 1.05}]
+    rect metal1 35.07 [expr {$middle - 0.07}] 71.94 [expr {$middle + 0.07}]
+    via metal1 metal3 58.7 $middle
 }
-via metal2 metal3 62.665 68.145
-wire metal3 0.4 62.665 68.145 62.665 79.56
-rect metal1 74.5 80.0 74.85 97.6
+for {set finger 1} {$finger <= 17} {incr finger 2} {
+    set x [expr {35.185 + 2.29 * $finger}]
+    wire metal2 0.26 $x 73.64 $x 81.45
+    via metal1 metal2 $x 81.45
+}
+rect metal1 34.2 72.975 73.95 73.205
+rect metal1 34.2 76.585 73.95 77.355
+rect metal1 34.2 80.735 73.95 80.965
+rect nsubdiff 35.0 81.245 74.4 81.655
+rect nsubdiffcont 35.2 81.365 74.2 81.535
+rect li 35.0 81.365 74.4 81.535
+rect mcon 35.2 81.365 74.2 81.535
+rect metal1 35.0 81.3 74.85 81.6
+rect metal1 74.5 81.3 74.85 97.6
+
+# OUTPUT
+# One third-metal spine runs from the load's drain bars past the cascode's drain bar, between the
+# input device and its replica, onto Cf's bottom plate.
+wire metal3 0.3 58.7 79.045 58.7 54.3
+via metal2 metal3 58.7 65.845
 
 # BIAS INPUTS
 # One row of 2/2 units under the supply strap. xm10 (A) and xm18 (E) are common-centroid
@@ -232,7 +251,7 @@ rect metal1 1.3 80.14 1.7 84.9
 via metal1 metal2 21.0 59.46
 wire metal2 0.3 21.0 59.46 21.0 56.5
 via metal1 metal2 21.0 56.5
-rect metal1 34.55 56.35 34.8 80.195
+rect metal1 34.2 56.35 34.45 80.965
 
 # CASCODE BIAS
 device xm17 sky130_fd_pr__nfet_01v8 41.04 58.5 {w 0.42 l 10 nf 1 guard 1 topc 1 botc 0 viagr 100}
@@ -261,18 +280,16 @@ via metal1 metal2 53.6 11.33
 wire metal2 0.3 42.895 11.33 53.6 11.33
 wire metal2 0.3 52.2 11.33 52.2 69.45
 via metal1 metal2 52.2 69.45
-rect metal1 52.05 69.3 59.45 69.6
-rect metal1 58.95 68.505 59.45 69.6
+rect metal1 52.05 69.3 60.35 69.6
+rect metal1 60.05 68.505 60.35 69.6
 via metal1 metal2 52.2 60.22
 rect metal1 52.2 60.105 53.93 60.335
 
 # FEEDBACK RESISTOR BIAS
-device xm19 sky130_fd_pr__nfet_01v8_lvt 57.1 58.55 {w 5 l 0.15 nf 4 guard 1 viagr 100}
+device xm19 sky130_fd_pr__nfet_01v8_lvt 57.1 58.55 {w 5 l 0.15 nf 4 guard 1 viagr 100 viasrc -30 viadrn +30}
 for {set k 0} {$k <= 4} {incr k} {
-    via metal1 metal2 [expr {56.14 + 0.48 * $k}] [expr {$k % 2 ? 60.85 : 56.25}]
+    via metal1 metal2 [expr {56.14 + 0.48 * $k}] [expr {$k % 2 ? 59.65 : 57.45}]
 }
-rect metal2 56.42 60.65 57.78 61.05
-rect metal1 57.945 56.05 58.745 56.45
 rect metal1 58.745 58.3 59.435 58.8
 rect metal1 55.35 55.66 57.485 55.89
 rect metal1 55.35 61.21 57.965 61.44
@@ -280,7 +297,7 @@ rect metal1 55.35 46.3 55.6 61.44
 
 device xm26 sky130_fd_pr__nfet_01v8 53.7 58.5 {w 3.2 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100}
 via metal1 metal2 54.095 59.6
-wire metal2 0.3 54.095 59.6 54.095 60.85 56.42 60.85
+wire metal2 0.3 54.095 59.65 57.58 59.65
 via metal1 metal2 53.305 57.2
 wire metal2 0.3 41.8 71.4 41.8 70.2
 via metal1 metal2 41.8 70.2
@@ -323,7 +340,7 @@ foreach unit $fb_pattern {
         }
         B {
             via metal1 metal4 [expr {$x - 0.645}] 45.65
-            rect metal4 [expr {$x - 0.925}] 45.4 [expr {$x - 0.365}] 48.0
+            rect metal4 [expr {$x - 0.925}] 45.4 [expr {$x - 0.365}] 49.2
             via metal1 metal3 [expr {$x + 0.645}] 45.65
         }
         D { rect metal1 [expr {$x - 0.76}] 44.845 [expr {$x + 0.76}] 45.3 }
