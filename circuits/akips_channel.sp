@@ -32,7 +32,7 @@ xb_t0 thr0 vss vss vdd vdd thr0_core sky130_fd_sc_hd__buf_1
 
 * WIRE LOADS
 * The wiring between the cells, from the extraction of the assembled channel less each cell's own
-* (make layout, 2026-12-21): 16.2 fF on out, which runs from the preamplifier to the discriminator and
+* (make layout, 2026-12-21): 14.6 fF on out, which runs from the preamplifier to the discriminator and
 * the peak detector on a quiet-band track. inode, store and hold cross 2 um gaps and carry 0.1 to 0.2 fF.
-cw_out out vss 16.2f
+cw_out out vss 14.6f
 .ends

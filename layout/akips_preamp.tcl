@@ -39,50 +39,54 @@ rect metal4 0.495 43.5 54.225 44.1
 device xcf sky130_fd_pr__cap_mim_m3_1 62.1 51.5 {w 5.33 l 5.33}
 
 # INPUT NODE
-# A narrow fourth-metal strap joins Cf's top plate to Cc's, and the replica's feedback device
-# rises into Cf's plate from below, where the strap to the pin begins.
+# A narrow fourth-metal strap joins Cf's top plate to Cc's. The pin strap starts where xm22's
+# source rises into Cf's top plate from below.
 rect metal4 54.0 51.35 59.1 51.65
 rect metal4 62.915 47.85 74.6 48.15
 via metal2 metal4 74.4 48.0
 pin inode metal2 74.0 47.7 75.0 48.3
 
 # INPUT
-# The source and drain pads stop short of the gate contacts, so that their bars run along the
-# middle of the fingers. The gate contacts alternate between the ends of the fingers, and the two
-# gate bars meet on a first-metal loop clear of the guard ring.
-device xm1 sky130_fd_pr__nfet_01v8_lvt 65.4 58.55 {w 5 l 0.15 nf 22 guard 1 viagl 100 viasrc -30 viadrn +30}
+# The source and drain pads cover only the middle of the fingers, so that their bars stay clear
+# of the gate bars. The gate contacts alternate between the ends of the fingers; the two narrow
+# gate bars meet on a second-metal loop outside the guard ring, which continues to the pin.
+device xm1 sky130_fd_pr__nfet_01v8_lvt 65.4 58.55 {w 5 l 0.15 nf 22 guard 1 viagl 100 viasrc 30 viadrn 30}
 for {set k 0} {$k <= 22} {incr k} {
-    via metal1 metal2 [expr {60.12 + 0.48 * $k}] [expr {$k % 2 ? 59.65 : 57.45}]
+    via metal1 metal2 [expr {60.12 + 0.48 * $k}] [expr {$k % 2 ? 59.1 : 58.0}]
 }
-wire metal2 0.4 56.14 57.45 70.68 57.45
-wire metal2 0.3 60.6 59.65 70.2 59.65
-via metal1 metal2 59.55 57.45
-rect metal1 60.2 55.66 72.45 55.89
-rect metal1 60.7 61.21 72.45 61.44
-rect metal1 72.15 49.85 72.45 61.44
-rect metal1 72.15 49.85 74.6 50.15
-via metal1 metal2 74.4 50.0
+wire metal2 0.4 56.14 58.0 70.68 58.0
+wire metal2 0.3 60.6 59.1 70.2 59.1
+via metal1 metal2 59.55 58.0
+rect metal1 60.2 55.705 72.43 55.845
+rect metal1 60.7 61.255 72.43 61.395
+via metal1 metal2 72.3 55.775
+via metal1 metal2 72.3 61.325
+wire metal2 0.14 72.3 61.325 72.3 50.0 74.5 50.0
 pin gate metal2 74.0 49.7 75.0 50.3
 
 # The sources of both input devices drop to the tap bar under the replica row.
-wire metal2 0.8 57.3 57.45 57.3 43.1
+wire metal2 0.8 57.3 58.0 57.3 43.1
 
 # CASCODE
-device xm2 sky130_fd_pr__nfet_01v8 66.6 66.0 {w 5 l 0.5 nf 17 guard 1 topc 1 botc 0 viagl 100 viadrn 10 viasrc +10}
+# Contacts cover a fifth of each finger, and the drain pads sit high and the source pads low, so
+# that the drain and source stripes run side by side over a quarter of the finger only.
+device xm2 sky130_fd_pr__nfet_01v8 66.6 66.0 {w 5 l 0.5 nf 17 guard 1 topc 1 botc 0 viagl 100 diffcov 20 viadrn -40 viasrc +40}
 for {set k 0} {$k <= 17} {incr k} {
-    via metal1 metal2 [expr {59.885 + 0.79 * $k}] [expr {$k % 2 ? 63.735 : 65.845}]
+    via metal1 metal2 [expr {59.885 + 0.79 * $k}] [expr {$k % 2 ? 63.8 : 66.5}]
 }
-wire metal2 0.3 58.7 65.845 72.525 65.845
-wire metal2 0.3 60.675 63.735 73.315 63.735
+wire metal2 0.3 58.7 66.5 72.525 66.5
+wire metal2 0.3 60.675 63.8 73.315 63.8
 rect metal1 60.05 68.505 73.15 68.735
-foreach x {62.0 68.0} { wire metal2 0.3 $x 59.65 $x 63.735 }
+foreach x {62.0 68.0} { wire metal2 0.3 $x 59.1 $x 63.8 }
 rect metal1 58.1 61.6 59.665 63.0
 
 # LOAD
-# Four rows of seventeen fingers face each other in pairs, so that each pair's drains meet on a
-# short first-metal bar in the gap between its rows, away from the gate bars. The sources rise on
-# second metal to the tap strip above the array.
-set load_finger {w 1.25 l 2 nf 17 guard 0 topc 1 botc 0 viadrn +10 viasrc -10}
+# Four rows of seventeen fingers face each other in pairs. In each pair a local-interconnect
+# bridge joins the two rows' drains across the gap, and a narrow first-metal bar along the gap,
+# away from the gate bars, joins the bridges. Contacts cover the middle fifth of each finger to
+# keep the drain stripes short beside the gates; the diffusion resistance this adds does no harm
+# in a current source. The sources rise on second metal to the tap strip above the array.
+set load_finger {w 1.25 l 2 nf 17 guard 0 topc 1 botc 0 diffcov 20 viadrn 0 viasrc 0}
 set load_pairs {73.94 75.85 78.09 80.0}
 set k 0
 foreach {lower upper} $load_pairs {
@@ -92,10 +96,11 @@ foreach {lower upper} $load_pairs {
     for {set finger 0} {$finger <= 17} {incr finger} {
         set x [expr {35.185 + 2.29 * $finger}]
         if {$finger % 2} {
-            via metal1 metal2 $x [expr {$lower - 0.3}]
-            via metal1 metal2 $x [expr {$upper + 0.3}]
+            via li metal2 $x [expr {$lower + 0.095}]
+            via li metal2 $x [expr {$upper - 0.095}]
         } else {
-            rect metal1 [expr {$x - 0.115}] [expr {$lower + 0.345}] [expr {$x + 0.115}] [expr {$upper - 0.345}]
+            rect li [expr {$x - 0.085}] [expr {$lower + 0.15}] [expr {$x + 0.085}] [expr {$upper - 0.15}]
+            via li metal1 $x $middle
         }
     }
     rect metal1 35.07 [expr {$middle - 0.07}] 71.94 [expr {$middle + 0.07}]
@@ -103,24 +108,28 @@ foreach {lower upper} $load_pairs {
 }
 for {set finger 1} {$finger <= 17} {incr finger 2} {
     set x [expr {35.185 + 2.29 * $finger}]
-    wire metal2 0.26 $x 73.64 $x 81.45
+    wire metal2 0.26 $x 74.035 $x 81.45
     via metal1 metal2 $x 81.45
 }
+
+# Gate bars: the two outer rows and the shared middle one
 rect metal1 34.2 72.975 73.95 73.205
 rect metal1 34.2 76.585 73.95 77.355
 rect metal1 34.2 80.735 73.95 80.965
+
+# Tap strip and supply
 rect nsubdiff 35.0 81.245 74.4 81.655
 rect nsubdiffcont 35.2 81.365 74.2 81.535
 rect li 35.0 81.365 74.4 81.535
 rect mcon 35.2 81.365 74.2 81.535
-rect metal1 35.0 81.3 74.85 81.6
-rect metal1 74.5 81.3 74.85 97.6
+rect metal1 35.0 81.25 74.85 81.8
+rect metal1 74.5 81.25 74.85 97.6
 
 # OUTPUT
 # One third-metal spine runs from the load's drain bars past the cascode's drain bar, between the
 # input device and its replica, onto Cf's bottom plate.
 wire metal3 0.3 58.7 79.045 58.7 54.3
-via metal2 metal3 58.7 65.845
+via metal2 metal3 58.7 66.5
 
 # BIAS INPUTS
 # One row of 2/2 units under the supply strap. xm10 (A) and xm18 (E) are common-centroid
@@ -286,9 +295,9 @@ via metal1 metal2 52.2 60.22
 rect metal1 52.2 60.105 53.93 60.335
 
 # FEEDBACK RESISTOR BIAS
-device xm19 sky130_fd_pr__nfet_01v8_lvt 57.1 58.55 {w 5 l 0.15 nf 4 guard 1 viagr 100 viasrc -30 viadrn +30}
+device xm19 sky130_fd_pr__nfet_01v8_lvt 57.1 58.55 {w 5 l 0.15 nf 4 guard 1 viagr 100 viasrc 30 viadrn 30}
 for {set k 0} {$k <= 4} {incr k} {
-    via metal1 metal2 [expr {56.14 + 0.48 * $k}] [expr {$k % 2 ? 59.65 : 57.45}]
+    via metal1 metal2 [expr {56.14 + 0.48 * $k}] [expr {$k % 2 ? 59.1 : 58.0}]
 }
 rect metal1 58.745 58.3 59.435 58.8
 rect metal1 55.35 55.66 57.485 55.89
@@ -297,7 +306,7 @@ rect metal1 55.35 46.3 55.6 61.44
 
 device xm26 sky130_fd_pr__nfet_01v8 53.7 58.5 {w 3.2 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100}
 via metal1 metal2 54.095 59.6
-wire metal2 0.3 54.095 59.65 57.58 59.65
+wire metal2 0.3 54.095 59.6 54.095 59.1 57.58 59.1
 via metal1 metal2 53.305 57.2
 wire metal2 0.3 41.8 71.4 41.8 70.2
 via metal1 metal2 41.8 70.2
@@ -340,7 +349,7 @@ foreach unit $fb_pattern {
         }
         B {
             via metal1 metal4 [expr {$x - 0.645}] 45.65
-            rect metal4 [expr {$x - 0.925}] 45.4 [expr {$x - 0.365}] 49.2
+            wire metal4 0.3 [expr {$x - 0.645}] 45.65 [expr {$x - 0.645}] 49.2
             via metal1 metal3 [expr {$x + 0.645}] 45.65
         }
         D { rect metal1 [expr {$x - 0.76}] 44.845 [expr {$x + 0.76}] 45.3 }
@@ -352,9 +361,11 @@ rect metal1 55.96 44.1 56.4 45.075
 rect metal1 55.35 46.3 55.91 46.8
 rect metal1 55.35 46.5 70.71 46.8
 
-rect metal3 64.285 34.0 64.685 48.8
-via metal2 metal3 64.485 34.0
-wire metal2 0.3 64.485 34.0 64.485 9.65
+# The output leaves Cf's bottom plate past xm22's drain and drops to its pin on fourth metal.
+wire metal3 0.3 64.485 48.8 64.485 43.0
+via metal3 metal4 64.485 43.0
+wire metal4 0.3 64.485 43.0 64.485 10.2
+via metal2 metal4 64.485 10.2
 pin out metal2 64.285 9.5 64.685 10.0
 
 # The row's taps join under it on second metal. The left one feeds the bias devices' rings

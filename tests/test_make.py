@@ -21,17 +21,17 @@ def dry_run(folder, target):
     return result.stdout.splitlines()
 
 
-def first(lines, word):
+def first(lines, *words):
     for index, line in enumerate(lines):
-        if word in line:
+        if any(word in line for word in words):
             return index
-    raise AssertionError(f"no command with {word!r}")
+    raise AssertionError(f"no command with {' or '.join(words)}")
 
 
 @pytest.mark.parametrize("target", ["channel", "check"])
 def test_readme_command_draws_every_cell_before_it_simulates(clone, target):
     lines = dry_run(clone, target)
-    simulation = first(lines, "signoff ")
+    simulation = first(lines, "signoff sim ", "signoff run ")
     for cell in CELLS:
         assert first(lines, f"layout/{cell}.tcl") < simulation, cell
 

@@ -131,11 +131,18 @@ units sit in a ring of dummy units, and the switch and its dummy sit in deep n-w
 
 The project needs ngspice 45 with `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, Magic, OpenROAD
 with OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME` (the controller's flow), KLayout, Python 3 with
-pytest, and the SKY130 PDK under `$PDK_ROOT`. The layout picture needs the `klayout` Python module
-(`$PYTHON_EXE`) and the datasheet's plots need matplotlib; neither runs in CI. Sign-off is the `signoff`
-command: `signoff run signoff/akips.toml` runs every bench at every corner and holds each figure to its
-limit. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-in `signoff/pending`.
+pytest, and the SKY130 PDK under `$PDK_ROOT`. Sign-off is the `signoff` command, which the project needs
+but does not contain: `signoff run signoff/akips.toml` runs every bench at every corner and holds each
+figure to its limit. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is in `signoff/pending`.
+
+Two targets need Python packages that CI does not install. `make layout-png` runs under `$PYTHON_EXE`,
+which has the `klayout` module; elsewhere `python3 -m pip install klayout` provides it and
+`PYTHON_EXE=python3 make layout-png` uses it. `make datasheet` needs matplotlib for `python3`:
+
+```
+python3 -m pip install matplotlib
+```
 
 ## Commands
 
@@ -152,7 +159,8 @@ Other targets:
 |---|---|
 | `make channel` | the whole channel at typical, with its figures |
 | `make logic` | the controller's self-checking bench around the model, and the reset test |
-| `make layout`, `make layout-png` | the drawn core, and its picture |
+| `make layout` | every cell from its script, the assembled channel with its LEF, and the netlists that the configurations simulate |
+| `make layout-png` | the pictures of the channel and of its hold path in `doc/` |
 | `make crossings` | each block's shortest bench at six crossed corners (outside CI, about 15 minutes) |
 | `make model-records` | linearity, hit arrival, dead time and hit trains on the model (outside CI, about 15 minutes) |
 | `make curves`, `make datasheet` | the threshold sweep at four corners, then the datasheet's plots and tables from the last signoff run |
