@@ -23,14 +23,14 @@ vpark park 0 {vdd-0.3}
 
 .control
 set num_threads=1
-save v(xrig.xch.out) v(xrig.xch.store) v(xrig.xch.hold) v(xrig.xch.xbuf.fol) v(aout) v(sample) v(xrig.trk)
+save v(xrig.xch.out) v(xrig.xch.store) v(xrig.xch.hold) v(xrig.xch.fol) v(aout) v(sample) v(xrig.trk)
 tran 10n $&tstop
 
 * BEFORE THE HIT
 let before = t1 - 20e-9
 meas tran out0 find v(xrig.xch.out) at=$&before
 meas tran hold0 find v(xrig.xch.hold) at=$&before
-meas tran fol0 find v(xrig.xch.xbuf.fol) at=$&before
+meas tran fol0 find v(xrig.xch.fol) at=$&before
 
 * PEAK AND HOLD
 let window = t1 + 200e-9

@@ -28,7 +28,7 @@ vb0 b0 0 0
 
 * FOLLOWER
 * Selected, with no boost, into the shared 2 pF; the hold node is driven from a source.
-xbuffer vdd 0 hold aout sel 0 ib_buf akips_buffer
+xbuffer vdd 0 hold aout sel 0 ib_buf fol akips_buffer
 vhold hold 0 0.55
 vsel sel 0 {vdd}
 ibuf ib_buf 0 2u

@@ -38,7 +38,7 @@ vpark park 0 {vdd-0.3}
 
 .control
 set num_threads=1
-save v(xrig.xch.out) v(xrig.xch.store) v(xrig.xch.xbuf.fol) v(aout) v(hit) v(sample) v(xrig.rd) v(busy) i(vdd)
+save v(xrig.xch.out) v(xrig.xch.store) v(xrig.xch.fol) v(aout) v(hit) v(sample) v(xrig.rd) v(busy) i(vdd)
 tran 10n $&tstop
 
 * READOUT
@@ -58,7 +58,7 @@ let noise = 1e3*out_noise
 
 * FIRST HIT
 let peak1 = t1 + 100e-9
-meas tran fol0 find v(xrig.xch.xbuf.fol) at=$&before1
+meas tran fol0 find v(xrig.xch.fol) at=$&before1
 meas tran out_peak max v(xrig.xch.out) from=$&t1 to=$&peak1
 let carried1 = 100*(aout1-fol0)/(out_peak-out_mean)
 
@@ -66,7 +66,7 @@ let carried1 = 100*(aout1-fol0)/(out_peak-out_mean)
 let before2 = t2 - 20e-9
 let peak2 = t2 + 100e-9
 meas tran out2 find v(xrig.xch.out) at=$&before2
-meas tran fol2 find v(xrig.xch.xbuf.fol) at=$&before2
+meas tran fol2 find v(xrig.xch.fol) at=$&before2
 meas tran out_peak2 max v(xrig.xch.out) from=$&t2 to=$&peak2
 let carried2 = 100*(aout2-fol2)/(out_peak2-out2)
 
@@ -76,8 +76,8 @@ meas tran t_arm1 when v(busy)=0.9 fall=1
 meas tran t_rearm when v(busy)=0.9 fall=LAST
 let armed1 = t_arm1 + 60e-9
 let rearmed = t_rearm + 60e-9
-meas tran fol_arm1 find v(xrig.xch.xbuf.fol) at=$&armed1
-meas tran fol_rearm find v(xrig.xch.xbuf.fol) at=$&rearmed
+meas tran fol_arm1 find v(xrig.xch.fol) at=$&armed1
+meas tran fol_rearm find v(xrig.xch.fol) at=$&rearmed
 let recovered = 1e3*(fol_rearm-fol_arm1)
 
 * DISCRIMINATOR EDGES

@@ -41,7 +41,8 @@ vpark park vdd -0.7
 vpd park ib_pd 0
 vbuf park ib_buf 0
 xpre vdd 0 in inode inode out ib_pre ib_fb akips_preamp
-cw_out out 0 14.6f
+cw_inode inode 0 18.3f
+cw_out out 0 66.9f
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdisc vdd 0 out rst_n hit_core ib_disc trim_p trim_n akips_disc
 xdac vdd 0 high 0 0 0 0 0 ib_dac trim_p trim_n akips_thdac

@@ -57,23 +57,23 @@ def reset_source(pulses):
 
 
 def write_deck(folder, name, hits, armings, pulses=(), park=None, samples=1, nodes=(), ack_ns=ACK_NS, late=None,
-               rearm=2, whole=True):
-    """A whole-cycle deck of the channel and its controller; the figures are echoed as name = value."""
+               rearm=2, whole=True, switch=True):
+    """A whole-cycle deck of the channel and its controller; the figures are echoed as name = value.
+    Without switch the deck reads no net inside the switch, which a flat extraction does not name."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     park = "{vdd-0.3}" if park is None else park
     first = hits[0][1]
     measures = [
         f"meas tran out0 find v(xrig.xch.out) at={first - 20e-9:.4e}",
-        f"meas tran fol0 find v(xrig.xch.xbuf.fol) at={first - 20e-9:.4e}",
+        f"meas tran fol0 find v(xrig.xch.fol) at={first - 20e-9:.4e}",
         f"meas tran out_peak max v(xrig.xch.out) from={first:.4e} to={first + 200e-9:.4e}",
         f"meas tran t_open when v(xrig.trk)=0.9 fall=1 from={first:.4e}",
-        "let drive = v(xrig.xch.xsw.gate) - v(xrig.xch.store)",
-        "let before_open = t_open - 1e-9",
-        "meas tran gate_drive find drive at=$&before_open",
+        *(["let drive = v(xrig.xch.xsw.gate) - v(xrig.xch.store)", "let before_open = t_open - 1e-9",
+           "meas tran gate_drive find drive at=$&before_open"] if switch else []),
         f"meas tran t_ready when v(busy)=0.9 fall={rearm - 1}",
         *([f"meas tran t_rearm when v(busy)=0.9 fall={rearm}"] if whole else []),
-        "meas tran gate_max max v(xrig.xch.xsw.gate)",
+        *(["meas tran gate_max max v(xrig.xch.xsw.gate)"] if switch else []),
     ]
     for index in range(1, samples + 1):
         measures += [f"meas tran t_sample{index} when v(sample)=0.9 rise={index}",
@@ -82,7 +82,7 @@ def write_deck(folder, name, hits, armings, pulses=(), park=None, samples=1, nod
     late = first + 0.15e-6 if late is None else late
     measures.append(f"meas tran aout_late find v(aout) at={late:.4e}")
     echo = " ".join(f"{value} = $&{value}" for value in
-                    ["out0", "fol0", "out_peak", "gate_drive", "gate_max", "hold1", "t_ready"]
+                    ["out0", "fol0", "out_peak"] + (["gate_drive", "gate_max"] if switch else []) + ["hold1", "t_ready"]
                     + (["t_rearm"] if whole else []) + ["aout_late"] + [f"t_sample{i}" for i in range(1, samples + 1)] + [f"aout{i}" for i in range(1, samples + 1)])
     probes = " ".join(f"v({net})" for net in nodes)
     text = f"""* {name}
@@ -111,9 +111,7 @@ set num_threads=1
 tran {STEP:g} {(LONGEST if whole else first + READOUT):.4e}
 {chr(10).join(measures)}
 echo "{echo}"
-set wr_vecnames
-set wr_singlescale
-wrdata {folder}/{name}.stress {probes}
+{f"set wr_vecnames{chr(10)}set wr_singlescale{chr(10)}wrdata {folder}/{name}.stress {probes}" if probes else ""}
 .endc
 .end
 """
@@ -132,7 +130,8 @@ def run(folder, name, hits, armings, lost_ok=False, **options):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
     samples = options.get("samples", 1)
-    names = ["out0", "fol0", "out_peak", "gate_drive", "gate_max", "hold1", "t_ready"] \
+    names = ["out0", "fol0", "out_peak"] + (["gate_drive", "gate_max"] if options.get("switch", True) else []) \
+        + ["hold1", "t_ready"] \
         + (["t_rearm"] if options.get("whole", True) else []) + ["aout_late"] \
         + [f"aout{i}" for i in range(1, samples + (0 if lost_ok else 1))]
     figures = measure.read_figures(log, names)
@@ -171,7 +170,7 @@ def model_charges(folder, nodes):
     """Only the model's five charges, each up to its readout, as on a flat extraction of the whole channel."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {charge: pool.submit(run, folder, f"hit_{charge:g}fc".replace(".", "p"), [(charge, FIRST_HIT)], 2,
-                                    park="0.2" if charge >= 8.0 else None, nodes=nodes, whole=False)
+                                    park="0.2" if charge >= 8.0 else None, nodes=nodes, whole=False, switch=False)
                 for charge in MODEL_CHARGES_FC}
         results = {charge: job.result() for charge, job in jobs.items()}
     steps = [results[charge]["aout1"] - results[charge]["fol0"] for charge in MODEL_CHARGES_FC]

@@ -16,7 +16,8 @@ vbuf vdd ib_buf 0.7
 * The loop is opened between inode and the input gate, which the channel ties together.
 xsensor in vss akips_sensor
 xpre vdd vss in inode gate out ib_pre ib_fb akips_preamp
-cwire_out out vss 14.6f
+cwire_in inode vss 18.3f
+cwire_out out vss 66.9f
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 vprobe gate inode dc 0 ac 1
 iprobe vss inode dc 0 ac 0
@@ -32,7 +33,8 @@ vdisc2 vdd ib_disc2 0.7
 vdac2 vdd ib_dac2 0.7
 vbuf2 vdd ib_buf2 0.7
 xpre2 vdd vss in2 inode2 inode2 out2 ib_pre2 ib_fb2 akips_preamp
-cwire_out2 out2 vss 14.6f
+cwire_in2 inode2 vss 18.3f
+cwire_out2 out2 vss 66.9f
 vrst rst vss 0
 voff off vss 0
 vtrk trk vss 0

@@ -47,7 +47,8 @@ vbuf park ib_buf 0
 xsensor in 0 akips_sensor
 xhit in 0 akips_hit q=0 t=20n
 xpre vdd 0 in inode inode out ib_pre ib_fb akips_preamp
-cw_out out 0 14.6f
+cw_inode inode 0 18.3f
+cw_out out 0 66.9f
 cpd out 0 100f
 
 * THRESHOLD CODE

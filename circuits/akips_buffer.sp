@@ -1,5 +1,5 @@
 * akips_buffer
-.subckt akips_buffer vdd vss in aout sel boost ib_buf
+.subckt akips_buffer vdd vss in aout sel boost ib_buf fol
 
 * BIAS
 xref ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA reference, a twentieth of xsrc

@@ -13,7 +13,7 @@ xdac vdd vss thr5_core thr4_core thr3_core thr2_core thr1_core thr0_core ib_dac 
 xpd vdd vss out store store pd_rst pd_off ib_pd akips_peakdet
 xsw vdd vss store hold trk akips_bootsw
 xhold hold vss akips_holdcap
-xbuf vdd vss hold aout rd boost ib_buf akips_buffer
+xbuf vdd vss hold aout rd boost ib_buf fol akips_buffer
 
 * LOGIC BOUNDARY
 xb_hit hit_core vss vss vdd vdd hit sky130_fd_sc_hd__buf_2
@@ -31,8 +31,11 @@ xb_t1 thr1 vss vss vdd vdd thr1_core sky130_fd_sc_hd__buf_1
 xb_t0 thr0 vss vss vdd vdd thr0_core sky130_fd_sc_hd__buf_1
 
 * WIRE LOADS
-* The wiring between the cells, from the extraction of the assembled channel less each cell's own
-* (make layout, 2026-12-21): 14.6 fF on out, which runs from the preamplifier to the discriminator and
-* the peak detector on a quiet-band track. inode, store and hold cross 2 um gaps and carry 0.1 to 0.2 fF.
-cw_out out vss 14.6f
+* From the extraction of the assembled channel (make layout, 2026-12-21). The front end is simulated
+* from its schematic, so the wiring inside its cells stands here as well: on out 32.0 fF in the
+* preamplifier, 20.7 fF in the discriminator and 14.2 fF on the track between the cells; on inode 9.3 fF
+* of the input node and 9.0 fF of the input gate, besides the input node's 230 fF to in across Cc.
+* store and hold cross 1 um gaps between extracted cells and carry 0.1 to 0.2 fF.
+cw_out out vss 66.9f
+cw_inode inode vss 18.3f
 .ends

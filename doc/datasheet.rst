@@ -187,9 +187,39 @@ Each plot is written by ``doc/plots.py`` from the run named under Results, and t
    corner's gain (``dac`` deck, ``make curves``). Below code 16 the threshold falls under the
    hysteresis and the discriminator latches at rest.
 
-.. figure:: akips_core.png
+.. figure:: akips_channel.png
 
-   The drawn core: peak detector, bootstrapped switch and hold capacitor (``make layout-png``).
+   The channel as drawn: a strip 100 um wide, the electrode's pin at the left end, the preamplifier,
+   bias, discriminator, DAC, peak detector, switch, hold capacitor and follower, the shared ``aout``
+   line and the kit buffers at the right end (``make layout-png``).
+
+.. figure:: akips_hold_path.png
+
+   The hold path from the peak detector to the follower at a scale where its matched groups can be
+   read (``make layout-png``).
+
+Layout
+------
+
+The channel is drawn as a strip 100 um wide and 305.5 um long (30,550 um2) that stands beside the pixel,
+with ``vss`` along one long edge and ``vdd`` along the other, both on metal1 and metal2. The electrode
+``in`` enters on metal3 at the left end. ``aout`` is a metal4 line across the strip at the follower,
+pinned at both long edges so that the lines of neighbouring strips abut into the shared ADC input. The
+digital pins are on metal3 at the right end. ``build/layout/akips_channel.lef`` is its abstract, with
+every other shape hidden under an obstruction.
+
+================ ============= ===========================================
+Pin              Layer         Where
+================ ============= ===========================================
+``vss``          metal2        the long edge at y = 0 to 2.5 um
+``vdd``          metal2        the long edge at y = 97.5 to 100 um
+``in``           metal3        left end, y = 43.8 um
+``aout``         metal4        both long edges, 1 um wide
+digital pins     metal3        right end, one a row of the logic column
+================ ============= ===========================================
+
+Every cell and the assembled channel pass both DRC decks and LVS, and the channel's flat extraction,
+with the wiring between the cells, is simulated at tt and fast_hot (Results).
 
 Model
 -----

@@ -310,3 +310,78 @@ records were run on the model (``make model-records``).
        ``rst_n`` must stay low 30 us after the supply ramp.
      - ``power_up_reset`` and ``power_up_reference`` rows from ``startup``
 
+
+Review of the drawn core
+------------------------
+
+The drawn core of the specification was measured as a layout designer would read it (its GDS, its
+extraction and its script), and the plan for drawing the rest of the channel was read against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The hold path was a 747 um row of three cells whose wiring between them, including the loop's
+       feedback from ``store`` to ``sense``, was drawn nowhere.
+     - serious
+     - The whole channel is a strip 100 um tall: eight cells side by side 1 um apart, the electrode at
+       one end and the logic at the other, band tracks for the bias currents, the preamplifier output
+       and the controls, and the hold path's joins drawn across the gaps. The assembled channel is
+       extracted flat and simulated.
+     - ``signoff/akips_channel.toml`` (DRC, LVS, LEF, ``channel_function``, ``channel_inl``); the
+       channel top's wire load on ``out`` from that extraction
+   * - L2
+     - The layout script was a placer by well class and a channel router, so matching and coupling
+       followed from list order.
+     - serious
+     - One script a cell under ``layout/``, devices at explicit coordinates from a written pattern, routes
+       drawn where the script says, and one shared file with devices, vias, wires, pins and the strip's
+       rows.
+     - ``make layout``; every cell's DRC and LVS in ``signoff/akips_cells.toml``
+   * - L3
+     - The charger's two-to-one mirror, the reset sink with its feed-forward and reference, and the OTA's
+       mirrors were not matched.
+     - serious
+     - Charger D B A B D; sink, feed-forward and reference diode in one array with the reference in the
+       middle; loads and mirrors interdigitated; the input pair a cross-quad. The other cells' ratios are
+       drawn the same way (the README lists each pattern).
+     - ``carried_mismatch`` and ``decay_mismatch`` rows on the extracted cells; ``peakdet_capture`` row
+   * - L4
+     - Twelve of the hold capacitor's sixteen units were dummies that matched nothing.
+     - minor
+     - Two by two over a ``vss`` shield on metal2 and metal3; the schematic's comment on common-centroid
+       placement is gone.
+     - ``holdcap`` row; LVS of ``akips_holdcap`` and its planted fault
+   * - L5
+     - The deep n-well had no guard ring, and its n-tap ring reached metal through one contact.
+     - serious
+     - A ``vss`` ring of p+ taps 2 um outside the deep n-well, contacted along its length, and the
+       n-tap ring contacted on metal1 on all four sides.
+     - DRC and LVS of ``akips_bootsw``
+   * - L6
+     - Ports were bare labels inside the routing channels and power a single 0.4 um track.
+     - minor
+     - Pins on the cell edges and band edges, straps along both long edges of every cell and of the
+       strip, and a LEF of the channel.
+     - ``lef`` check of ``signoff/akips_channel.toml``
+   * - L7
+     - The switch's dummy extracted with a missing terminal and carried all of ``b``'s junction.
+     - minor
+     - The dummy has diffusions of its own and no missing terminal. Magic still gives a device whose
+       drain and source are one net that net's whole junction area on one terminal, so ``b`` is
+       simulated 64 % larger than drawn, and the dummy was not retuned.
+     - open, in ``signoff/pending`` (``tool:``)
+   * - B5
+     - CI had no headroom once the drawn cells, the assembled channel and the new benches were added.
+     - serious
+     - Extracted fingers merged back where the schematic has one device; the trim search on altered
+       sources from one operating point; the INL sweep's middle charges and the five-charge channel
+       run end after readout; a shorter ``channel`` deck; the logic fault caught by the directed
+       sequences.
+     - the README's run-time table

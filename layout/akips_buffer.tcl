@@ -326,8 +326,10 @@ wire metal2 0.26 23.75 35.4 23.75 44.25
 pin aout metal2 23.0 39.7 24.0 40.3
 
 # FOL
-# From the mirror down the middle past xbsw to the follower's tap and the transmission gate
+# From the mirror down the middle past xbsw to the follower's tap and the transmission gate, and out
+# to the right edge, where the channel names it for its benches
 wire metal2 0.26 14.5 $lower 14.5 53.6 17.9 53.6 17.9 36.6
+pin fol metal2 23.0 45.95 24.0 46.55
 via_narrow 14.84 53.6
 
 # CHANNEL

@@ -7,8 +7,8 @@ start_cell akips_channel
 # CELLS
 # Left to right as the signal flows: the electrode at the left end, then the front end, the hold path
 # and the follower, the shared aout line, and the logic behind its substrate ring at the right end.
-# Cells stand 2 um apart, where the channel joins their edge pins.
-set gap 2.0
+# Cells stand 1 um apart, where the channel joins their edge pins.
+set gap 1.0
 set cells {
     {xpre   akips_preamp}
     {xbias  akips_bias}
@@ -105,9 +105,18 @@ join_gap xpd xsw 40.0
 join_gap xsw xhold 40.0
 join_gap xhold xbuf 40.0
 
+# The preamplifier's load well and the bias cell's mirror well, both on vdd, end 1 um apart at the
+# cells' edges, under the 1.27 um that two wells must keep; they are joined across the gap.
+rect nwell [expr {$right(xpre) - 0.1}] 71.5 [expr {$left(xbias) + 0.1}] 85.32
+
+# The follower's output, named in the channel for the benches that read it
+rect metal2 [expr {$right(xbuf) - 1.0}] 45.95 $right(xbuf) 46.55
+box [i [expr {$right(xbuf) - 1.0}]] [i 45.95] [i $right(xbuf)] [i 46.55]
+label fol c metal2
+
 # SHARED AOUT LINE
 # A metal4 line across the strip, pinned at both long edges, where the other channels' lines abut.
-set aout_x [expr {$right(xbuf) + 1.5}]
+set aout_x [expr {$right(xbuf) + 1.0}]
 wire metal2 0.6 [expr {$right(xbuf) - 0.5}] 40.0 $aout_x 40.0
 via metal2 metal4 $aout_x 40.0
 rect metal4 [expr {$aout_x - 0.5}] 0 [expr {$aout_x + 0.5}] $strip(height)
@@ -118,9 +127,9 @@ pin aout metal4 [expr {$aout_x - 0.5}] [expr {$strip(height) - 1.0}] [expr {$aou
 # The kit buffers in one column of rows, each a tap and a buffer, rows flipped in turn so they share
 # rails. Inputs arrive from the right edge on metal3; outputs leave left on metal3 to their own metal2
 # riser, which climbs to the net's digital track. hit comes down from its track the same way.
-set logic_left [expr {$aout_x + 3.0}]
+set logic_left [expr {$aout_x + 1.5}]
 set risers_x $logic_left
-set cells_x [expr {$risers_x + 9.0}]
+set cells_x [expr {$risers_x + 7.4}]
 set row_y 30.0
 set row_h 2.72
 set buffers {
@@ -176,7 +185,7 @@ foreach entry $buffers {
     set xx [expr {$cells_x + 0.46 + $pxx}]
     set ax [cell_pin $ax $ay -0.45]
     set xx [cell_pin $xx $xy 0.45]
-    set riser [expr {$risers_x + 0.6 * $k}]
+    set riser [expr {$risers_x + 0.5 * $k}]
     if {$direction eq "in"} {
         wire metal3 0.3 $ax $ay $edge $ay
         pin $port metal3 [expr {$edge - 0.8}] [expr {$ay - 0.15}] $edge [expr {$ay + 0.15}]
@@ -224,7 +233,7 @@ wire metal1 0.4 $rx1 $ry1 $rx1 [lindex $strip(vss) 1]
 
 # The digital shield track runs under the control tracks from the discriminator to the logic, tied
 # to vss in the gap before the discriminator.
-set shield_x [expr {$left(xdisc) - 1.0}]
+set shield_x [expr {$left(xdisc) - 0.5}]
 via metal3 metal1 $shield_x $track(shield)
 wire metal1 0.4 $shield_x $track(shield) $shield_x [lindex $strip(vss) 1]
 lappend span(shield) $shield_x $rx1

@@ -86,28 +86,55 @@ n-well on `vdd` (`follower_gain`, a model parameter), a controller that clears w
 ```
 
 The currents come from an operating point of the channel at tt with every block on its own supply source
-(the switch open and the peak detector following), taken before the last changes to the discriminator
-(a long-reset timer), the switch (a wider inner-supply diode and load) and the peak detector (a smaller
-reset feed-forward), on the schematic with the extracted hold path in the delivery before commit `cd48a35`;
-they add up to 408 uW, and the `power` row now reads 412 uW. They were not taken again.
+(the switch open and the peak detector following), taken on the schematic in the delivery before commit
+`cd48a35`; they add up to 408 uW. They were not taken again on the drawn cells; the `power` row gives the
+channel's total.
 
-| cell | function | current at 1.8 V, tt | view in the channel |
+| cell | function | current at 1.8 V, tt | width in the strip |
 |---|---|---|---|
-| `akips_bias` | constant-gm reference with `res_high_po` and a start-up branch | 9.9 uA | schematic |
-| `akips_preamp` | charge-sensitive amplifier with Cc, lvt input at 106 uA, cascode, MOS feedback resistor | 120 uA | schematic |
-| `akips_disc` | three-stage discriminator, 3.0 to 5.3 mV hysteresis, reference filtered from the preamp output | 13.0 uA | schematic |
-| `akips_thdac` | 6-bit current-steering threshold DAC with a pedestal | 1.6 uA | schematic |
-| `akips_peakdet` | OTA and two-to-one mirror charger onto 1.25 pF, a 5 nA bleed, reset as a two-way follower | 33.6 uA | drawn, extracted |
-| `akips_bootsw` | bootstrapped NMOS switch with protection devices, an inner logic supply with a standing load, and a hold-side dummy | 0.9 uA | drawn, extracted |
-| `akips_holdcap` | 1 pF of `cap_mim_m3_1` in four units inside a ring of dummy units | none | drawn, extracted |
-| `akips_buffer` | PMOS follower with a bootstrapped drain, a long-channel source and a select switch onto the shared ADC input | 46.5 uA | schematic |
+| `akips_preamp` | charge-sensitive amplifier with Cc, lvt input at 106 uA, cascode, MOS feedback resistor | 120 uA | 75 um |
+| `akips_bias` | constant-gm reference with `res_high_po` and a start-up branch | 9.9 uA | 16 um |
+| `akips_disc` | three-stage discriminator, 3.0 to 5.3 mV hysteresis, reference filtered from the preamp output | 13.0 uA | 36 um |
+| `akips_thdac` | 6-bit current-steering threshold DAC with a pedestal | 1.6 uA | 36 um |
+| `akips_peakdet` | OTA and two-to-one mirror charger onto 1.25 pF, a 5 nA bleed, reset as a two-way follower | 33.6 uA | 30 um |
+| `akips_bootsw` | bootstrapped NMOS switch with protection devices, an inner logic supply with a standing load, and a hold-side dummy | 0.9 uA | 36 um |
+| `akips_holdcap` | 1 pF of `cap_mim_m3_1`, two by two over a `vss` shield | none | 30 um |
+| `akips_buffer` | PMOS follower with a bootstrapped drain, a long-channel source and a select switch onto the shared ADC input | 46.5 uA | 24 um |
 | `akips_holdctl` | hold controller (RTL) with four clock gates, run in ngspice through `d_cosim`; 46.8 uW at 50 MHz after the flow | | RTL, routed |
 
-`circuits/akips_channel.sp` is the top level. It places the kit's `sky130_fd_sc_hd` buffers at the logic
-boundary and the estimated wire loads of the preamplifier's nodes and of the wiring between the drawn
-cells. `layout/akips_core.tcl` draws the three hold-path cells from the kit's Magic device generators
-(`make layout` writes them under `build/`): the OTA input pair is common-centroid with dummies, the hold
-units sit in a ring of dummy units, and the switch and its dummy sit in deep n-well.
+`circuits/akips_channel.sp` is the top level: the eight cells, the kit's `sky130_fd_sc_hd` buffers at the
+logic boundary, and the wire load of the preamplifier output's track between the cells, from the
+assembled extraction.
+
+## Layout
+
+Every cell is drawn by its own Magic script under `layout/` from the kit's device generators, with its
+devices at explicit coordinates and its routes where the script puts them; `layout/akips_kit.tcl` holds
+what every script uses (a kit device, a via stack, a wire, a pin and the strip's rows).
+`layout/akips_channel.tcl` assembles them into a strip 100 um wide beside the pixel: the electrode at one
+end, the cells 1 um apart in signal order (preamplifier, bias, discriminator, DAC, peak detector, switch,
+hold capacitor, follower), the shared `aout` line across the strip on metal4, and the thirteen kit
+buffers behind a substrate ring at the far end. `vss` runs along one long edge and `vdd` along the other.
+Between each strap and the devices a band carries the channel's metal3 tracks: the bias currents and the
+preamplifier output on the `vss` side, the controls and `hit` on the `vdd` side above a `vss` shield
+track. `make layout` writes every GDS, the channel's LEF and the netlists that the configurations
+simulate under `build/layout`.
+
+| matched group | cell | drawn as |
+|---|---|---|
+| input pair | `akips_preamp` | the replica input (4 fingers) beside the input device (22) in one row |
+| bias mirror (10 : 8 : 3 : 1 units) | `akips_preamp` | `D A E A B E A E A E A C B A E A E A E B A E A D` |
+| feedback device and replica | `akips_preamp` | `D A A A A B A A A A D` |
+| input pair | `akips_disc` | cross-quad of halves, `D A B D` over `D B A D` |
+| load resistors | `akips_disc` | `D A B B A A B B A D` |
+| unit sources (63 bit units, 31 pedestal) | `akips_thdac` | two columns of 49 rows, each bit point-symmetric about the centre |
+| OTA input pair | `akips_peakdet` | cross-quad of halves with a tap each side |
+| loads and output mirrors | `akips_peakdet` | `D xn2o xn1o xn2 xn1 D` |
+| charger, two to one | `akips_peakdet` | `D B A B D` |
+| reset sink, feed-forward, reference | `akips_peakdet` | one array, the reference diode in the middle row between the feed-forward units |
+| beta multiplier, output mirrors | `akips_bias` | common-centroid rows about the start-up device and the reference |
+| current-source mirror (40 : 2 : 1) | `akips_buffer` | the reference and copy in the middle row of the source units |
+| switch and dummy | `akips_bootsw` | side by side in one orientation, in a deep n-well with a p+ guard ring |
 
 ## Ports
 
