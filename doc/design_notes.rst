@@ -557,3 +557,20 @@ Simulating the extraction
 - The extracted preamplifier carries 70 fF of wiring on ``out`` and 11 fF on the input gate, and its
   rise at 1.6 fC went from 5.3 to 6.6 ns at slow_hot against the 7 ns limit. Its gain fell from 14.5 to
   13.1 mV/fC at tt, part of it the 3.7 fF of extracted capacitance beside the feedback capacitor.
+- Simulated from its extraction, the front end moved the discriminator's window. In a whole signoff run
+  with every cell extracted, the preamplifier's gain was 11.7 mV/fC at slow_hot (12.9 on the schematic),
+  so the trimmed 3000 e- stood 5.6 mV above the reference against 3.6 to 4.6 mV of hysteresis: the
+  release margin fell to 1.06 mV, 7 of 80 trim samples latched, and with them the threshold row failed.
+  The models configurations therefore simulate the bias, preamplifier, discriminator and DAC from their
+  schematics, with the wiring that their extraction shows as wire loads in the channel top (66.9 fF on
+  the output, 18.3 fF on the input node and gate, against the former 30 and 15 fF estimates); the hold
+  path and the follower stay extracted. The front end's extraction is open (``signoff/pending``, first
+  attempt in ``doc/attempts``).
+- With the follower extracted, the model's held steps differ from the transistors' by up to 2.0 % at
+  tt (1.6 fC reads 1.7 % high in the model, 8 fC 2.0 % low), against 0.37 % with its schematic. The
+  model's follower gain, slew and settling come from block runs that do not see the extracted
+  follower's behaviour after ``sel`` from the two park levels. The row holds at 1.998 %, with almost no
+  margin; the model's readout needs that term.
+- The benches read the follower's output, which a flat extraction of the channel names ``xbuf_fol``
+  and the hierarchical one ``xbuf.fol``. The follower now brings it to a pin, ``fol``, and the channel
+  names that net, so both configurations read ``xch.fol``.

@@ -62,7 +62,7 @@ def main():
 
     channel = os.path.join("build", "layout", "akips_channel.gds")
     box = cell_box("akips_channel")
-    picture(channel, "doc/akips_channel.png", 1800, int(1800 * box.height() / box.width()))
+    picture(channel, "doc/akips_channel.png", 1200, int(1200 * box.height() / box.width()))
 
     # The hold path at a scale where its matched groups can be read
     layout = db.Layout()
@@ -73,7 +73,7 @@ def main():
         raise SystemExit("the channel does not place every hold-path cell: " + ", ".join(HOLD_PATH))
     left = min(span.left for span in spans)
     right = max(span.right for span in spans)
-    picture(channel, "doc/akips_hold_path.png", 1800, int(1800 * box.height() / (right - left)),
+    picture(channel, "doc/akips_hold_path.png", 1000, int(1000 * box.height() / (right - left)),
             box=(left, box.bottom, right, box.top))
     print("generated doc/akips_channel.png and doc/akips_hold_path.png from build/layout/akips_channel.gds")
 
