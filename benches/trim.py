@@ -229,8 +229,9 @@ class Session:
         if until_fired is not None:
             run = ["delete all", f"stop when v(hit) > {until_fired:g}", f"tran {step:g} {stop:g}"]
         if until_rearm is not None:
-            run = [*run[:-1], f"stop when v(hit) > {until_rearm:g}", run[-1], "delete all", f"stop when v(hit) < {until_rearm:g}",
-                   "resume", f"meas tran fall_seen when v(hit)={until_rearm:g} fall=1",
+            run = [*run[:-1], f"stop when v(hit) > {until_rearm:g}", run[-1],
+                   "delete all", f"stop when v(hit) < {until_rearm:g}", "resume",
+                   f"meas tran fall_seen when v(hit)={until_rearm:g} fall=1",
                    f"let until = fall_seen + {QUIET_S + 100e-9:g}", "delete all", "stop when time > $&until", "resume"]
         bits = [f"alter vb{bit} dc = {level:g}" for bit, level in zip(range(5, -1, -1), code_levels(code, vdd))]
         text = self.send([HIT_PULSE.format(amplitude=charge / 1e-9), *bits, "save v(hit) v(out) v(xdisc.ref)",

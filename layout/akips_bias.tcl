@@ -4,25 +4,6 @@ set width 16.0
 start_cell akips_bias
 straps $width
 
-# A substrate (p) or well (n) tap strip with its contacts up to metal1
-proc tap {kind x1 y1 x2 y2} {
-    rect [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}] $x1 $y1 $x2 $y2
-    set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    if {$x2 - $x1 >= $y2 - $y1} {
-        rect $cont [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
-        rect li [expr {$x1 + 0.04}] [expr {$yc - 0.085}] [expr {$x2 - 0.04}] [expr {$yc + 0.085}]
-        rect mcon [expr {$x1 + 0.2}] [expr {$yc - 0.085}] [expr {$x2 - 0.2}] [expr {$yc + 0.085}]
-        rect metal1 [expr {$x1 + 0.14}] [expr {$yc - 0.145}] [expr {$x2 - 0.14}] [expr {$yc + 0.145}]
-    } else {
-        rect $cont [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
-        rect li [expr {$xc - 0.085}] [expr {$y1 + 0.04}] [expr {$xc + 0.085}] [expr {$y2 - 0.04}]
-        rect mcon [expr {$xc - 0.085}] [expr {$y1 + 0.2}] [expr {$xc + 0.085}] [expr {$y2 - 0.2}]
-        rect metal1 [expr {$xc - 0.145}] [expr {$y1 + 0.14}] [expr {$xc + 0.145}] [expr {$y2 - 0.14}]
-    }
-}
-
 # Joins to the third-metal column of a net: a via2 from a metal2 track, a via stack from a
 # first-metal strip under the column, or a metal2 stub from a strip at x. Each column is drawn
 # at the end between its outermost joins.

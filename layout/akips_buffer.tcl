@@ -4,33 +4,6 @@ set width 24.0
 start_cell akips_buffer
 straps $width
 
-# A via1 whose pads stretch along one axis only, for the narrow strips of the kit devices
-proc via_narrow {x y {axis y}} {
-    lassign [expr {$axis eq "y" ? {0.13 0.16} : {0.16 0.13}}] hx hy
-    rect metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    rect metal2 [expr {$x - $hy}] [expr {$y - $hx}] [expr {$x + $hy}] [expr {$y + $hx}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# A substrate (p) or well (n) tap strip with its contacts up to metal1
-proc tap {kind x1 y1 x2 y2} {
-    rect [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}] $x1 $y1 $x2 $y2
-    set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    if {$x2 - $x1 >= $y2 - $y1} {
-        rect $cont [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
-        rect li [expr {$x1 + 0.04}] [expr {$yc - 0.085}] [expr {$x2 - 0.04}] [expr {$yc + 0.085}]
-        rect mcon [expr {$x1 + 0.2}] [expr {$yc - 0.085}] [expr {$x2 - 0.2}] [expr {$yc + 0.085}]
-        rect metal1 [expr {$x1 + 0.14}] [expr {$yc - 0.145}] [expr {$x2 - 0.14}] [expr {$yc + 0.145}]
-    } else {
-        rect $cont [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
-        rect li [expr {$xc - 0.085}] [expr {$y1 + 0.04}] [expr {$xc + 0.085}] [expr {$y2 - 0.04}]
-        rect mcon [expr {$xc - 0.085}] [expr {$y1 + 0.2}] [expr {$xc + 0.085}] [expr {$y2 - 0.2}]
-        rect metal1 [expr {$xc - 0.145}] [expr {$y1 + 0.14}] [expr {$xc + 0.145}] [expr {$y2 - 0.14}]
-    }
-}
-
 # FLOORPLAN
 # The current-source mirror fills the top under the vdd strap, with the boost mirror, the boost
 # switch and both inverters below it in the same well. The follower wells, the deep n-well of

@@ -144,3 +144,35 @@ def test_a_latched_discriminator_fails_its_release():
     with pytest.raises(trim.SimulationError):
         trim.measured(latched, "release")
     assert trim.measured("release             =  2.312000e-03\n", "release") == pytest.approx(2.312e-3)
+
+
+# SEARCH SOURCES
+
+def test_code_levels_put_the_most_significant_bit_first():
+    assert trim.code_levels(32, 1.8) == [1.8, 0, 0, 0, 0, 0]
+    assert trim.code_levels(45, 1.62) == [1.62, 0, 1.62, 1.62, 0, 1.62]
+    assert trim.code_levels(0, 1.8) == [0] * 6
+    assert trim.code_levels(63, 1.98) == [1.98] * 6
+
+
+def test_code_levels_refuse_a_code_outside_the_dac():
+    for code in (-1, 64):
+        with pytest.raises(ValueError):
+            trim.code_levels(code, 1.8)
+
+
+def test_nodesets_take_node_voltages_only():
+    printed = "\n".join([
+        "b5 = 1.8000000000e+00",
+        "xdisc.ref = 5.7730880000e-01",
+        "vd#branch = -2.1000000000e-04",
+        "m.xbhit.x0.msky130_fd_pr__nfet_01v8#body = 0.0000000000e+00",
+        "@m.xpre[vth] = 4.1e-01",
+        "ngspice 3 -> print all",
+    ])
+    assert trim.nodesets(printed) == ".nodeset v(b5)=1.8000000000e+00\n.nodeset v(xdisc.ref)=5.7730880000e-01\n"
+
+
+def test_nodesets_fail_without_an_operating_point():
+    with pytest.raises(trim.SimulationError):
+        trim.nodesets("Error: no such vector\n")

@@ -110,7 +110,7 @@ assembled extraction.
 
 Every cell is drawn by its own Magic script under `layout/` from the kit's device generators, with its
 devices at explicit coordinates and its routes where the script puts them; `layout/akips_kit.tcl` holds
-what every script uses (a kit device, a via stack, a wire, a pin and the strip's rows).
+what every script uses (a kit device, a via stack, a wire, a tap strip, a pin and the strip's rows).
 `layout/akips_channel.tcl` assembles them into a strip 100 um wide beside the pixel: the electrode at one
 end, the cells 1 um apart in signal order (preamplifier, bias, discriminator, DAC, peak detector, switch,
 hold capacitor, follower), the shared `aout` line across the strip on metal4, and the thirteen kit
