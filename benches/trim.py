@@ -234,15 +234,25 @@ class Session:
                    f"meas tran fall_seen when v(hit)={until_rearm:g} fall=1",
                    f"let until = fall_seen + {QUIET_S + 100e-9:g}", "delete all", "stop when time > $&until", "resume"]
         bits = [f"alter vb{bit} dc = {level:g}" for bit, level in zip(range(5, -1, -1), code_levels(code, vdd))]
-        text = self.send([HIT_PULSE.format(amplitude=charge / 1e-9), *bits, "save v(hit) v(out) v(xdisc.ref)",
-                          *run, *measures])
+        commands = [HIT_PULSE.format(amplitude=charge / 1e-9), *bits, "save v(hit) v(out) v(xdisc.ref)", *run,
+                    *measures]
+        text = self.send(commands)
+        if not self.finished(text, until_fired, until_rearm):
+            # A transient that follows one stopped at its breakpoint now and then fails its first step
+            # ("too many iterations without convergence"). It is run once more on the deck read afresh,
+            # which keeps the mismatch sample.
+            self.log.write(f"* transient {self.transients} did not converge; run again after reset\n")
+            text = self.send(["reset", *commands])
+            if not self.finished(text, until_fired, until_rearm):
+                raise SimulationError("a transient produced no data")
         self.log.write(f"* transient {self.transients} took {time.monotonic() - start:.1f} s\n")
-        stops = text.count("condition met")
-        finished = "No. of Data Rows" in text or (until_fired is not None and stops == 1) or \
-            (until_rearm is not None and stops >= 3)
-        if not finished:
-            raise SimulationError("a transient produced no data")
         return text
+
+    @staticmethod
+    def finished(text, until_fired, until_rearm):
+        stops = text.count("condition met")
+        return "No. of Data Rows" in text or (until_fired is not None and stops == 1) or \
+            (until_rearm is not None and stops >= 3)
 
     def close(self):
         try:
