@@ -126,20 +126,24 @@ Results
 -------
 
 Every row of the specification and of the project, with its figure at each corner, from the signoff run
-of 2026-12-21 on commit ``37395d9`` (``signoff run signoff/akips.toml``). "transistors" means the
-schematic blocks with the peak detector, the switch and the hold capacitor simulated from their drawn,
-capacitance-extracted layout wherever a bench includes them, with estimated wire loads elsewhere;
-"model" the real-number model against the same transistors; "RTL" the controller's Icarus benches;
-"routed netlist" the controller after the stock OpenROAD flow. Rows with mismatch samples give the range
-over 20 samples at each corner. Stretch rows gate nothing. The table is written by ``doc/plots.py`` from
-that run.
+in the CI run of 2026-12-21 on commit ``68094e7`` (``signoff run signoff/akips.toml``). "transistors"
+means the bias, preamplifier, discriminator and DAC on their schematics, with the wiring of their drawn
+cells as wire loads, and the peak detector, switch, hold capacitor and follower simulated from their
+drawn, capacitance-extracted cells; "model" the real-number model against the same transistors; "RTL"
+the controller's Icarus benches; "routed netlist" the controller after the stock OpenROAD flow. Rows with
+mismatch samples give the range over 20 samples at each corner. Stretch rows gate nothing. The table is
+written by ``doc/plots.py`` from that run.
 
 .. include:: results.rst
 
-In the same run the drawn core passes both DRC decks and LVS (``signoff/akips_core.toml``), and a
-full-scale hold on the extracted core droops 0.19 mV over 5 us at fast_hot (``core_droop``, 2 mV allowed). At ss, 1.62 V, 0 C with low resistors and
-capacitors, where the levels sit highest, INL and the carried step hold their rows
-(``signoff/akips_crossing.toml``). The six crossed corners are in the operating-point notes.
+In the same CI run every drawn cell passes both DRC decks and LVS and holds its own row
+(``signoff/akips_cells.toml``), and a full-scale hold on the extracted hold path droops 0.16 mV over
+5 us at fast_hot (``core_droop``, 2 mV allowed). The assembled channel passes DRC, LVS and its LEF check,
+and its flat extraction, with the wiring between the cells, carries a 1.6 fC hit at 91.1 % (tt) and
+95.0 % (fast_hot) and holds an INL over the model's five charges of 0.17 % (tt) and 0.26 % (fast_hot) of
+full scale (``signoff/akips_channel.toml``). At ss, 1.62 V, 0 C with low resistors and capacitors, where the levels
+sit highest, INL and the carried step hold their rows (``signoff/akips_crossing.toml``). The six crossed
+corners are in the operating-point notes.
 
 Power
 -----
@@ -174,7 +178,7 @@ Each plot is written by ``doc/plots.py`` from the run named under Results, and t
 .. figure:: noise_spectrum.png
 
    Output noise density of the preamplifier with the 500 fF sensor (``preamp`` bench, ``.noise``). The
-   ENC is 260 e- at tt and 302 e- at slow_hot.
+   ENC is 246 e- at tt and 286 e- at slow_hot.
 
 .. figure:: dead_time.png
 
@@ -230,8 +234,11 @@ parameters come from block runs at the corner given (``model`` bench): the pream
 scale, rise, decay and slew; the discriminator's trip point, LSB, hysteresis and delay; the peak
 detector's offset, capture gain and deficit; the switch's pedestal and droop; the follower's gain and
 offset and the shared input's slew and settling. At tt its held step agrees with the transistors within
-0.48 % at 1.6, 4.8, 8, 11.2 and 16 fC in the run named under Results. The records too long for CI (100-point linearity, hit arrival
-against the clock, dead time and hit trains) are run on the model by ``make model-records`` and kept in
+2.0 % (1.998 %, 2 % allowed) at 1.6, 4.8, 8, 11.2 and 16 fC in the run named under Results, with the
+follower extracted; with the follower's schematic it agreed within 0.37 %. The model's follower terms
+come from block runs that do not see the extracted follower after ``sel``, so this row has almost no
+margin (design notes). The records too long for CI (100-point linearity, hit arrival against the
+clock, dead time and hit trains) are run on the model by ``make model-records`` and kept in
 the model records.
 
 Limitations
@@ -239,7 +246,7 @@ Limitations
 
 Figures here are from the run named under Results, on transistors, unless the model is named.
 
-- A settled train of 16 fC hits at 58.8 kHz raises the threshold by 535 e- at tt (project row: 200 e-).
+- A settled train of 16 fC hits at 58.8 kHz raises the threshold by 498 e- at tt (project row: 200 e-).
   The reference filter takes up the tails below the threshold and a charge from each hit. Out of reach
   with this reference filter after three attempts.
 - The controller draws 47 uW, 9 uW over its share of the 450 uW (above).

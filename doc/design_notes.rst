@@ -574,3 +574,17 @@ Simulating the extraction
 - The benches read the follower's output, which a flat extraction of the channel names ``xbuf_fol``
   and the hierarchical one ``xbuf.fol``. The follower now brings it to a pin, ``fol``, and the channel
   names that net, so both configurations read ``xch.fol``.
+- In the first CI run of the new trim search, 2 of 80 samples (slow_cold 13, slow_hot 8) stopped with
+  "too many iterations without convergence" on the first step of a transient that followed one stopped
+  at its breakpoint. Such a transient is now run once more after ``reset``, which reads the deck afresh
+  and keeps the mismatch sample; both samples then passed (threshold 2920.8 to 3072.1 e-, release
+  margin at least 2.219 mV over the 40 samples at slow_cold and slow_hot).
+- The logic fault that leaves the switch open while the controller clears the peak detector was caught
+  by ``recovered``, which reruns the ``channel`` bench at four corners. The directed sequences already
+  check that every clearing closes the switch, and they catch it in one short logic run, so the fault
+  now names ``controller_sequences``.
+- The two circuit faults changed with the views. The cascode finger stays a schematic slip, as the
+  preamplifier is simulated from its schematic. The follower's well on ``vdd`` is now planted in the
+  schematic and in the drawing together (the well runs on into the ``vdd`` well above, and its tap
+  strip keeps only its metal), because the follower is simulated from its extraction; the drawn cell
+  still matches its schematic under the fault.

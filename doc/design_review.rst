@@ -216,8 +216,9 @@ The first cut was read as waveforms at tt, run at crossed corners and over 8 mis
      - The benches with the controller take a 10 ns step with a 12 ns controller delay, which halved
        ``inl``, and the holds after a refresh are two more runs of ``inl``. The configurations run side by
        side, and ``inl`` and ``model`` run their ngspice runs three and four at a time. The last CI run
-       still took 33.4 minutes on 8 cores, over the 30-minute aim, because the fault caught by
-       ``recovered`` reruns ``channel`` at four corners two at a time after the benches (open).
+       took 33.4 minutes on 8 cores, over the 30-minute aim, because the fault caught by
+       ``recovered`` reran ``channel`` at four corners after the benches; that fault is now caught by
+       the controller's sequences. The run is still over its time (B5).
      - the run-time section of the README
    * - P3
      - At ss, 1.62 V, 0 C with low passives the follower left 0.23 V for its cascoded source, and the
@@ -383,5 +384,7 @@ extraction and its script), and the plan for drawing the rest of the channel was
      - Extracted fingers merged back where the schematic has one device; the trim search on altered
        sources from one operating point; the INL sweep's middle charges and the five-charge channel
        run end after readout; a shorter ``channel`` deck; the logic fault caught by the directed
-       sequences.
+       sequences. The CI run of commit 68094e7 still took 32.3 minutes and 236 CPU minutes on 8 cores,
+       over the 30 and 160 allowed (open: the flat channel's ``channel`` runs, 19 minutes each, and
+       the trim samples that run again are next).
      - the README's run-time table

@@ -10,66 +10,75 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every row of the specification and of the project from the signoff run of 2026-12-21 on commit `37395d9`
-(`signoff run signoff/akips.toml`), as in the datasheet. "transistors" means the schematic blocks with the
-peak detector, the switch and the hold capacitor simulated from their drawn, capacitance-extracted layout;
-"model" the real-number model against the same transistors; "RTL" the controller's Icarus benches; "routed
-netlist" the controller after the stock OpenROAD flow. Rows with mismatch samples give the range over 20
-samples at each corner. The table is written by `doc/plots.py`.
+Every row of the specification and of the project from the signoff run in the CI run of 2026-12-21 on
+commit `68094e7` (`.ci/run` in a fresh clone, `signoff run signoff/akips.toml`), as in the datasheet.
+"transistors" means the bias, preamplifier, discriminator and DAC from their schematics, with the wiring
+that their drawn cells carry as wire loads, and the peak detector, switch, hold capacitor and follower
+simulated from their drawn, capacitance-extracted cells; "model" the real-number model against the same
+transistors; "RTL" the controller's Icarus benches; "routed netlist" the controller after the stock
+OpenROAD flow. Rows with mismatch samples give the range over 20 samples at each corner. The table is
+written by `doc/plots.py`.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | from | status |
 |---|---|---|---|---|---|---|---|
-| inl | ≤ 1 % of full scale | 0.1992 | 0.1532 | 0.2792 | 0.2772 | transistors | met |
-| droop | ≤ 2 mV |  |  |  | 0.017 | transistors | met |
-| enc | ≤ 550 e- rms | 259.9 | 265.9 | 301.5 |  | transistors | met |
-| rise_time | ≤ 7 ns | 4.511 | 4.597 | 5.308 | 4.492 | transistors | met |
-| threshold | ≥ 2700 and ≤ 3300 e- | 2917 to 3078 | 2948 to 3071 | 2921 to 3072 | 2916 to 3063 | transistors | met |
-| power | ≤ 450 uW | 412.2 |  |  |  | transistors | met |
-| model_agreement | ≤ 2 % | 0.4803 |  |  |  | model | met |
-| switch_stress | ≤ 1.98 V | 1.64 | 1.633 | 1.609 | 1.916 | transistors | met |
-| function_typ | ≥ 85 and ≤ 105 % | 88.95 |  |  |  | transistors | met |
-| function | ≥ 85 and ≤ 105 % | 88.95 | 87.79 | 89.99 | 89.66 | transistors | met |
+| inl | ≤ 1 % of full scale | 0.2045 | 0.128 | 0.2705 | 0.2954 | transistors | met |
+| droop | ≤ 2 mV |  |  |  | 0.0249 | transistors | met |
+| enc | ≤ 550 e- rms | 245.8 | 251.4 | 285.8 |  | transistors | met |
+| rise_time | ≤ 7 ns | 4.939 | 5.054 | 5.795 | 4.897 | transistors | met |
+| threshold | ≥ 2700 and ≤ 3300 e- | 2934 to 3079 | 2939 to 3064 | 2921 to 3072 | 2916 to 3082 | transistors | met |
+| power | ≤ 450 uW | 411.9 |  |  |  | transistors | met |
+| model_agreement | ≤ 2 % | 1.998 |  |  |  | model | met |
+| switch_stress | ≤ 1.98 V | 1.693 | 1.697 | 1.653 | 1.936 | transistors | met |
+| function_typ | ≥ 85 and ≤ 105 % | 89.73 |  |  |  | transistors | met |
+| function | ≥ 85 and ≤ 105 % | 89.73 | 86.36 | 90.45 | 91.57 | transistors | met |
 | fires_once | ≥ 1 and ≤ 1 | 1 | 1 | 1 | 1 | transistors | met |
-| preamp_stability | ≥ 60 deg | 87.88 | 86.98 | 87.41 | 88.97 | transistors | met |
-| peakdet_stability | ≥ 45 deg | 63.99 | 52.58 | 71.12 | 66.11 | transistors | met |
-| startup | ≤ 20 us | 0.001456 | 0 | 8e-05 | 0 | transistors | met |
+| preamp_stability | ≥ 60 deg | 88.1 | 87.37 | 87.78 | 89.36 | transistors | met |
+| peakdet_stability | ≥ 45 deg | 66.29 | 68.44 | 69.29 | 68.58 | transistors | met |
+| startup | ≤ 20 us | 0.001384 | 0 | 0.000901 | 0 | transistors | met |
 | logic_bench | ≤ 0 | 0 |  |  |  | RTL | met |
 | logic_reset | ≤ 0 | 0 |  |  |  | RTL | met |
 | flow_routing | ≤ 0 | 0 |  |  |  | routed netlist | met |
 | flow_setup | ≥ 0 ns | 10.27 |  |  |  | routed netlist | met |
 | flow_hold | ≥ 0 ns | 0.155 |  |  |  | routed netlist | met |
-| inl_stretch | ≤ 0.5 % of full scale | 0.1992 | 0.1532 | 0.2792 | 0.2772 | transistors | met (stretch) |
-| jitter | ≤ 250 ps rms | 117.4 | 122.4 | 160.2 | 113.5 | transistors | met (stretch) |
+| inl_stretch | ≤ 0.5 % of full scale | 0.2045 | 0.128 | 0.2705 | 0.2954 | transistors | met (stretch) |
+| jitter | ≤ 250 ps rms | 121.5 | 127.3 | 165.8 | 117.6 | transistors | met (stretch) |
 | controller_sequences | ≤ 0 | 0 |  |  |  | RTL | met |
-| follower_gain | ≥ 0.97 | 0.9842 |  |  |  | model | met |
-| recovered | ≥ -0.24 and ≤ 0.24 mV | -0.004 | -0.001 | 0.0244 | -0.0059 | transistors | met |
-| rearm_function | ≥ 85 and ≤ 105 % | 94.18 | 90.52 | 92.89 | 94.01 | transistors | met |
-| pileup | ≥ -0.1 and ≤ 0.1 % of full scale | 0.0042 | 0.003 | 0.0041 | 0.0059 | transistors | met |
-| rearm_after_full_scale | ≥ -0.1 and ≤ 0.1 % of full scale | -0.035 | -0.0275 | -0.0316 | -0.0338 | transistors | met |
-| reset_during_hold | ≥ -0.1 and ≤ 0.1 % of full scale | -0.0246 | -0.027 | -0.0257 | -0.0163 | transistors | met |
-| refresh_small | ≥ -0.1 and ≤ 0.1 % of full scale | 0.0055 | 0.004 | 0.0204 | 0.0012 | transistors | met |
-| refresh_full | ≥ -0.1 and ≤ 0.1 % of full scale | 0.0066 | -0.0015 | 0.018 | 0.0025 | transistors | met |
-| refresh_drive | ≥ -25 and ≤ 25 mV |  | -1.18 |  | -7.085 | transistors | met |
-| hit_rate_threshold | ≥ -200 and ≤ 200 e- | 535.2 |  |  |  | transistors | open, out of reach |
-| hit_rate_step | ≥ -0.1 and ≤ 0.1 % | 0.0041 |  |  |  | transistors | met |
-| release_margin | ≥ 2 mV | 2.574 to 3.795 | 2.265 to 3.204 | 2.21 to 2.757 | 2.821 to 3.653 | transistors | met |
-| hysteresis | ≥ 3 mV | 3.425 to 4.346 | 3.037 to 3.846 | 3.396 to 3.932 | 4.382 to 5.2 | transistors | met |
-| threshold_after_full_scale | ≥ 2700 and ≤ 3300 e- | 2985 to 3144 | 2906 to 3114 | 2905 to 3112 | 2982 to 3136 | transistors | met |
-| carried_mismatch | ≥ 85 and ≤ 105 % | 91.71 to 97.48 |  |  |  | transistors | met |
-| decay_mismatch | ≤ 1 mV | 0.01375 to 0.4001 |  |  |  | transistors | met |
+| follower_gain | ≥ 0.97 | 0.9843 |  |  |  | model | met |
+| recovered | ≥ -0.24 and ≤ 0.24 mV | -0.0043 | 0 | 0.0248 | -0.0055 | transistors | met |
+| rearm_function | ≥ 85 and ≤ 105 % | 94.06 | 89.81 | 92.58 | 95.18 | transistors | met |
+| pileup | ≥ -0.1 and ≤ 0.1 % of full scale | 0.0042 | 0.003 | 0.0041 | 0.0058 | transistors | met |
+| rearm_after_full_scale | ≥ -0.1 and ≤ 0.1 % of full scale | -0.0382 | -0.0382 | -0.0391 | -0.0404 | transistors | met |
+| reset_during_hold | ≥ -0.1 and ≤ 0.1 % of full scale | -0.0267 | -0.0312 | -0.0313 | -0.0224 | transistors | met |
+| refresh_small | ≥ -0.1 and ≤ 0.1 % of full scale | 0.0042 | 0.0065 | 0.011 | 0 | transistors | met |
+| refresh_full | ≥ -0.1 and ≤ 0.1 % of full scale | 0.0044 | 0.003 | 0.0126 | 0.0038 | transistors | met |
+| refresh_drive | ≥ -25 and ≤ 25 mV |  | -9.197 |  | -8.73 | transistors | met |
+| hit_rate_threshold | ≥ -200 and ≤ 200 e- | 498.2 |  |  |  | transistors | open, out of reach |
+| hit_rate_step | ≥ -0.1 and ≤ 0.1 % | 0.0017 |  |  |  | transistors | met |
+| release_margin | ≥ 2 mV | 2.756 to 3.745 | 2.248 to 3.205 | 2.219 to 2.776 | 2.791 to 3.661 | transistors | met |
+| hysteresis | ≥ 3 mV | 3.494 to 4.159 | 3.035 to 3.861 | 3.375 to 3.975 | 4.378 to 5.235 | transistors | met |
+| threshold_after_full_scale | ≥ 2700 and ≤ 3300 e- | 2988 to 3145 | 2907 to 3107 | 2905 to 3112 | 2985 to 3157 | transistors | met |
+| carried_mismatch | ≥ 85 and ≤ 105 % | 90.96 to 98.39 |  |  |  | transistors | met |
+| decay_mismatch | ≤ 1 mV | 0.01376 to 0.3995 |  |  |  | transistors | met |
 | controller_power | ≤ 37 uW | 46.82 |  |  |  | routed netlist | open, out of reach |
 | power_up_reset | ≤ 0 | 0 | 0 | 0 | 0 | transistors | met |
-| power_up_reference | ≥ -1 and ≤ 1 mV | -0.055 | 0.2927 | 0.2108 | -0.2246 | transistors | met |
+| power_up_reference | ≥ -1 and ≤ 1 mV | -0.0549 | 0.294 | 0.2113 | -0.2245 | transistors | met |
 
-The two open rows are project rows that stand in `signoff/pending` as out of reach after three recorded
-attempts each (`doc/attempts/`): the threshold after a settled train of 16 fC hits at 58.8 kHz, and the
-controller's power (46.8 uW in typical use, against the 37 uW that the channel's 412 uW leaves of 450 uW).
-The run ends with `SIGNOFF OPEN`, as both are listed. `signoff/akips_core.toml` (the drawn core: DRC, LVS,
-extraction, droop on the core, a planted layout fault) and `signoff/akips_crossing.toml` (INL, switch
+Open in `signoff/pending`: `hit_rate_threshold` and `controller_power`, each out of reach after three
+recorded attempts (`doc/attempts/`); the channel's area (`channel_area`, 30,550 um2 against 30,000 um2,
+three attempts); the front end simulated from its extraction (the models configurations simulate the
+bias, preamplifier, discriminator and DAC from their schematics with their extracted wiring as wire loads,
+because on their extraction the discriminator's window fails; one attempt); and the switch's dummy, which
+Magic's extraction cannot give its own junction area (`tool:`). The `akips` run ends with
+`SIGNOFF OPEN`. `signoff/akips_cells.toml` (each of the eight cells alone: both DRC decks, LVS, extraction,
+one row on each cell and the droop of the hold path) and `signoff/akips_crossing.toml` (INL, switch
 stress, headroom and the carried step at ss, 1.62 V, 0 C with low resistors and capacitors) end with
-`SIGNOFF PASS`. Five planted faults are caught: a preamplifier cascode finger (`enc`), the follower in the
-n-well on `vdd` (`follower_gain`, a model parameter), a controller that clears with the switch open
-(`recovered`), a `timeout` never cleared (`logic_bench`) and a hold unit left off the hold net (LVS).
+`SIGNOFF PASS`; `signoff/akips_channel.toml` (the assembled channel: DRC, LVS, LEF, and the function and
+INL of its flat extraction at tt and fast_hot) ends with `SIGNOFF OPEN` for its area. Six planted faults are
+caught: a preamplifier cascode finger (`enc`), the follower's well on `vdd` in schematic and drawing
+(`follower_gain`, a model parameter), a controller that clears with the switch open and a `timeout` never
+cleared (the controller's sequences and its bench), a hold unit left off the hold net (LVS of the cell),
+and the bias currents of the peak detector and the follower swapped between the cells (LVS of the
+assembled channel only).
 
 ## Blocks
 
@@ -194,25 +203,35 @@ Other targets:
 
 ## Run time
 
-`.ci/run` in a fresh clone with an empty `HOME` on 8 cores took 33.4 minutes on 2026-12-21 (commit
-`8a90bea`) and ended with `SIGNOFF OPEN` for `akips` (both failed rows are in
-`signoff/pending` as out of reach), and `SIGNOFF PASS` for `akips_core` and `akips_crossing`, with all five
-faults caught. That is over the 30-minute aim. The `akips` benches took 26 minutes with the two smaller
-configurations beside them, and the planted faults 7.2 more: the faults run side by side, but the fault
-caught by `recovered` reruns the `channel` bench at four corners two at a time (about 3.5 minutes each),
-while the other three end within 2 minutes. Shortening the `channel` deck, or running its four corners at
-once, is the first thing to do. A 2-core machine would take about 90 minutes, an estimate from the
-benches' CPU time.
+`.ci/run` in a fresh clone with an empty `HOME` on 8 cores took 32.3 minutes and 236 CPU minutes (user
+time, 3.5 more in the system) on 2026-12-21 (commit `68094e7`). It ended with `SIGNOFF OPEN` for `akips`
+and `akips_channel` (each open row is in `signoff/pending`) and `SIGNOFF PASS` for `akips_cells` and
+`akips_crossing`, with all six planted faults caught. That is over both aims, 30 minutes and 160 CPU
+minutes. Drawing the channel added the cells' and the assembled channel's configurations, which run
+beside `akips` in its first 21 minutes (77 of the minutes in the table below). A 2-core machine would
+take about two hours, an estimate from the CPU time. Shortening the flat channel's `channel` deck (19
+minutes a run) and the trim samples that stop and run again (up to 3.7 minutes against 0.3) are the
+first things to try; neither is done yet.
 
-| bench | runs | minutes a run in that CI run (8 cores, loaded) |
-|---|---|---|
-| `trim` | 4 corners x 20 samples | about 1 |
-| `inl` | 4 corners, 14 whole-cycle runs each, three at a time | about 11 |
-| `channel`, `refresh` | 4, 2 | 4 to 5 |
-| `carried`, `decay` | 20 samples each at tt | under 0.5 |
-| `preamp`, `stability`, `startup`, `droop` | 4, 4, 4, 1 | 1 to 3 |
-| `model`, `logic`, `flow`, `hit_rate`, `sequences` | 1 each | 2.3, 1.8, 5.4, 2.8, under 0.1 |
-| `akips_crossing` (`inl`, `channel`) | 1 each | 12 in all |
+The table gives each bench's wall minutes a run in that CI run, from the time its command file was
+written to the last write of its log; `inl` runs three ngspice runs at a time. The four configurations
+ran side by side on 8 cores with more runs than cores, so these minutes add up to more than the run's
+CPU minutes; the run does not record CPU minutes by bench.
+
+| configuration | bench | runs | minutes a run | minutes in all runs |
+|---|---|---|---|---|
+| `akips` | `inl` | 4 corners | 13.6 to 18.6 | 61.1 |
+| `akips` | `trim` | 4 corners x 20 samples | 0.3 to 3.7 | 81.7 |
+| `akips` | `channel` | 4 corners | 5.4 to 5.7 | 22.5 |
+| `akips` | `preamp` | 4 corners | 5.3 to 5.6 | 21.8 |
+| `akips` | `refresh` | 2 corners | 4.3 to 4.4 | 8.7 |
+| `akips` | `carried`, `decay` | 20 samples each at tt | 0.2 to 0.6 | 14.3 |
+| `akips` | `stability`, `startup`, `droop` | 4, 4, 1 | 0.6 to 2.3 | 9.2 |
+| `akips` | `model`, `logic`, `flow`, `hit_rate`, `sequences` | 1 each | 2.9, 2.1, 5.9, 3.0, under 0.1 | 13.9 |
+| `akips` | four planted faults | 1 each | up to 1.9 | about 5 |
+| `akips_cells` | `cell_dc`, `cell_tran`, `core_droop` | 3, 3, 1 | 0.3 to 7.3 | 26.1 |
+| `akips_channel` | `channel`, `inl` | 2 corners each | 18.8 to 19.0, 6.1 to 6.7 | 50.7 |
+| `akips_crossing` | `channel`, `inl` | 1 each | 15.9, 14.8 | 30.7 |
 
 ## Documents
 
