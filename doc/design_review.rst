@@ -385,6 +385,7 @@ extraction and its script), and the plan for drawing the rest of the channel was
        sources from one operating point; the INL sweep's middle charges and the five-charge channel
        run end after readout; a shorter ``channel`` deck; the logic fault caught by the directed
        sequences. The CI run of commit 68094e7 still took 32.3 minutes and 236 CPU minutes on 8 cores,
-       over the 30 and 160 allowed (open: the flat channel's ``channel`` runs, 19 minutes each, and
-       the trim samples that run again are next).
+       and that of commit 7f7c374 (documents only) 27.4 and 200, against the 30 and 160 allowed
+       (open: the flat channel's ``channel`` runs, 19 minutes each, and the trim samples that run
+       again are next).
      - the README's run-time table

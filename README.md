@@ -206,14 +206,16 @@ Other targets:
 `.ci/run` in a fresh clone with an empty `HOME` on 8 cores took 32.3 minutes and 236 CPU minutes (user
 time, 3.5 more in the system) on 2026-12-21 (commit `68094e7`). It ended with `SIGNOFF OPEN` for `akips`
 and `akips_channel` (each open row is in `signoff/pending`) and `SIGNOFF PASS` for `akips_cells` and
-`akips_crossing`, with all six planted faults caught. That is over both aims, 30 minutes and 160 CPU
-minutes. Drawing the channel added the cells' and the assembled channel's configurations, which run
-beside `akips` in its first 21 minutes (77 of the minutes in the table below). A 2-core machine would
+`akips_crossing`, with all six planted faults caught. A second CI run in a fresh clone, of the
+documentation commit `7f7c374` that followed (no circuit, bench or configuration changed), took 27.4
+minutes and 200 CPU minutes (3.2 more in the system) with the same four endings. The first run is over
+both aims, 30 minutes and 160 CPU minutes, and the second over the CPU aim. Drawing the channel added
+the cells' and the assembled channel's configurations, which run beside `akips` in its first 21 minutes (77 of the minutes in the table below). A 2-core machine would
 take about two hours, an estimate from the CPU time. Shortening the flat channel's `channel` deck (19
 minutes a run) and the trim samples that stop and run again (up to 3.7 minutes against 0.3) are the
 first things to try; neither is done yet.
 
-The table gives each bench's wall minutes a run in that CI run, from the time its command file was
+The table gives each bench's wall minutes a run in the first of those CI runs, from the time its command file was
 written to the last write of its log; `inl` runs three ngspice runs at a time. The four configurations
 ran side by side on 8 cores with more runs than cores, so these minutes add up to more than the run's
 CPU minutes; the run does not record CPU minutes by bench.
