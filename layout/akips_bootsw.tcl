@@ -47,16 +47,7 @@ set guard {1.1 27.6 34.9 54.4}
 lassign $guard gx1 gy1 gx2 gy2
 set gx1c [expr {$gx1 + 0.25}]; set gx2c [expr {$gx2 - 0.25}]
 set gy1c [expr {$gy1 + 0.25}]; set gy2c [expr {$gy2 - 0.25}]
-foreach {x1 y1 x2 y2} [list $gx1c $gy1c $gx1c $gy2c  $gx2c $gy1c $gx2c $gy2c  $gx1c $gy1c $gx2c $gy1c  $gx1c $gy2c $gx2c $gy2c] {
-    wire psubdiff 0.5 $x1 $y1 $x2 $y2
-    wire li 0.33 $x1 $y1 $x2 $y2
-    wire metal1 0.4 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} [list $gx1c [expr {$gy1c + 0.4}] $gx1c [expr {$gy2c - 0.4}]  $gx2c [expr {$gy1c + 0.4}] $gx2c [expr {$gy2c - 0.4}] \
-                           [expr {$gx1c + 0.4}] $gy1c [expr {$gx2c - 0.4}] $gy1c  [expr {$gx1c + 0.4}] $gy2c [expr {$gx2c - 0.4}] $gy2c] {
-    wire psubdiffcont 0.17 $x1 $y1 $x2 $y2
-    wire mcon 0.17 $x1 $y1 $x2 $y2
-}
+substrate_ring $gx1c $gy1c $gx2c $gy2c
 
 # SWITCH AND DUMMY
 # Side by side in one orientation at the height of a and b, each with a diffusion of its own, so

@@ -219,16 +219,7 @@ wire metal2 0.4 $vdd_bar [expr {$row_y + $row_h}] $vdd_bar [lindex $strip(vdd) 0
 # Substrate ring on vss around the logic, 1 um outside its cells and rails
 set ring [list [expr {$vss_bar - 1.2}] [expr {$row_y - 1.5}] [expr {$vdd_bar + 1.2}] [expr {$logic_top + 1.5}]]
 lassign $ring rx1 ry1 rx2 ry2
-foreach {x1 y1 x2 y2} [list $rx1 $ry1 $rx1 $ry2  $rx2 $ry1 $rx2 $ry2  $rx1 $ry1 $rx2 $ry1  $rx1 $ry2 $rx2 $ry2] {
-    wire psubdiff 0.5 $x1 $y1 $x2 $y2
-    wire li 0.33 $x1 $y1 $x2 $y2
-    wire metal1 0.4 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} [list $rx1 [expr {$ry1 + 0.4}] $rx1 [expr {$ry2 - 0.4}]  $rx2 [expr {$ry1 + 0.4}] $rx2 [expr {$ry2 - 0.4}] \
-                           [expr {$rx1 + 0.4}] $ry1 [expr {$rx2 - 0.4}] $ry1  [expr {$rx1 + 0.4}] $ry2 [expr {$rx2 - 0.4}] $ry2] {
-    wire psubdiffcont 0.17 $x1 $y1 $x2 $y2
-    wire mcon 0.17 $x1 $y1 $x2 $y2
-}
+substrate_ring $rx1 $ry1 $rx2 $ry2
 wire metal1 0.4 $rx1 $ry1 $rx1 [lindex $strip(vss) 1]
 
 # The digital shield track runs under the control tracks from the discriminator to the logic, tied

@@ -98,6 +98,21 @@ proc tap {kind x1 y1 x2 y2} {
     }
 }
 
+# A contacted substrate ring on vss whose 0.5 um diffusion runs along the rectangle x1 y1 x2 y2,
+# with local interconnect and metal1 over it and contacts along each side short of the corners.
+proc substrate_ring {x1 y1 x2 y2} {
+    foreach {ax ay bx by} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2  $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        wire psubdiff 0.5 $ax $ay $bx $by
+        wire li 0.33 $ax $ay $bx $by
+        wire metal1 0.4 $ax $ay $bx $by
+    }
+    foreach {ax ay bx by} [list $x1 [expr {$y1 + 0.4}] $x1 [expr {$y2 - 0.4}]  $x2 [expr {$y1 + 0.4}] $x2 [expr {$y2 - 0.4}] \
+                               [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}] $y1  [expr {$x1 + 0.4}] $y2 [expr {$x2 - 0.4}] $y2] {
+        wire psubdiffcont 0.17 $ax $ay $bx $by
+        wire mcon 0.17 $ax $ay $bx $by
+    }
+}
+
 # KIT DEVICES
 # A kit device from its generator, named as in the schematic, with the centre of its bounding box at
 # x y, so the terminals of a given size and set of options stand at fixed offsets from that centre. A
