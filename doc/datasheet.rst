@@ -24,23 +24,24 @@ linear over 1.6 to 16 fC and serves both the energy measurement and the time-wal
 Pins
 ----
 
-======================== ========== ========================================================================
-Pin                      Type       Description
-======================== ========== ========================================================================
-``vdd``, ``vss``         supply     1.62 to 1.98 V
-``in``                   analog in  sensor electrode, the outer plate of the 5 pF coupling capacitor
-``thr[5:0]``             digital in threshold code, static; trimmed once per channel
-``clk``                  digital in 50 MHz
-``rst_n``                digital in asynchronous reset, active low; low for 30 us after power-up
-``sel``                  digital in the ADC sequencer grants the shared input, synchronous to ``clk``
-``ack``                  digital in readout done, asynchronous, acts on a rising edge
+======================== =========== ========================================================================
+Pin                      Type        Description
+======================== =========== ========================================================================
+``vdd``, ``vss``         supply      1.62 to 1.98 V
+``in``                   analog in   sensor electrode, the outer plate of the 5 pF coupling capacitor
+``thr[5:0]``             digital in  threshold code, static; trimmed per channel at the supply and
+                                     temperature of use
+``clk``                  digital in  50 MHz
+``rst_n``                digital in  asynchronous reset, active low; low for 30 us after power-up
+``sel``                  digital in  the ADC sequencer grants the shared input, synchronous to ``clk``
+``ack``                  digital in  readout done, asynchronous, acts on a rising edge
 ``hit``                  digital out discriminator, for the TDC
 ``valid``                digital out a held value is ready
 ``busy``                 digital out a hit arriving now is lost (exact definition below)
 ``timeout``              digital out the last hold was released after 500 cycles without ``ack``
 ``stuck``                digital out the discriminator has been high for 4096 cycles
-``aout``                 analog out held amplitude onto the shared 2 pF ADC input while ``sel`` is granted
-======================== ========== ========================================================================
+``aout``                 analog out  held amplitude onto the shared 2 pF ADC input while ``sel`` is granted
+======================== =========== ========================================================================
 
 Operating conditions
 --------------------
@@ -54,10 +55,15 @@ sensor                         500 fF with routing, up to 0.6 nA of leakage, bia
 input range                    1.6 to 16 fC (electrons collected)
 clock                          50 MHz
 shared ADC input               2 pF, may be left anywhere in 0.2 V to ``vdd`` - 0.3 V by another channel
-threshold code                 0 to 63, set by a trim search per channel (6 to 47 over corners and
-                               mismatch); without mismatch, codes under 16 latch the discriminator
+threshold code                 0 to 63, set per channel by a trim search at the supply and temperature
+                               of use (6 to 47 over corners and mismatch); without mismatch, codes
+                               under 16 latch the discriminator
 reset after power-up           ``rst_n`` low for at least 30 us after ``vdd`` has reached 1.62 V
 ============================== ===================================================================
+
+A code trimmed at one supply and temperature does not keep the threshold within 2700 to 3300 e- over the
+whole 1.62 to 1.98 V and 0 to 70 C. The trim search is made with hits of known charge, as the ``trim``
+bench makes it; that bench trims and reads at one corner, so it does not measure this drift.
 
 Operation
 ---------
@@ -85,16 +91,18 @@ Timing
 ------
 
 The figures are from the signoff run named under Results, on transistors with the extracted hold path,
-except the loss table, which is the model's.
+except the loss table, which is the model's. No bench of the project measures the settling from 0.2 V;
+that row comes from whole-channel runs outside the benches that read one hold after each start level.
 
 ======================================= ============================================================
 Interval                                Value
 ======================================= ============================================================
 hit to switch opening, ``valid``        6 to 7 clock cycles (120 to 140 ns)
-``sel`` to sampling                     at least 3 cycles (60 ns); 4 cycles (80 ns) for 0.1 % of full
-                                        scale at every corner
+``sel`` to sampling                     at least 3 cycles (60 ns)
 settling of the shared input to 0.1 %   49 ns at tt, 62 ns at slow_cold and slow_hot, 72 ns at fast_hot,
-of full scale from the far end          from ``sel``
+of full scale from ``vdd`` - 0.3 V      from ``sel``, after a 1.6 fC hit
+settling of the shared input from       slower: not within 0.1 % of full scale 80 ns after ``sel`` at tt
+0.2 V                                   and slow_cold (Limitations)
 dead time, 1.6 fC hit                   8.5 us at tt (8.0 to 9.0 us over the corners)
 dead time, 16 fC hit                    15.3 us at tt (13.6 to 17.5 us over the corners)
 refresh                                 every 277 cycles (5.54 us) while idle, ``busy`` high for 24
@@ -131,14 +139,15 @@ means the bias, preamplifier, discriminator and DAC on their schematics, with th
 cells as wire loads, and the peak detector, switch, hold capacitor and follower simulated from their
 drawn, capacitance-extracted cells; "model" the real-number model against the same transistors; "RTL"
 the controller's Icarus benches; "routed netlist" the controller after the stock OpenROAD flow. Rows with
-mismatch samples give the range over 20 samples at each corner. Stretch rows gate nothing. The table is
-written by ``doc/plots.py`` from that run.
+mismatch samples give the range over 20 samples at each corner. Stretch rows gate nothing. The ``droop``
+row reads ``aout`` during one readout that ``sel`` holds for the 5 us; a held value that waits 5 us for
+its readout droops 0.16 mV at the hold node at fast_hot (``core_droop`` on the extracted hold path, in
+``signoff/akips_cells.toml``, 2 mV allowed). The table is written by ``doc/plots.py`` from that run.
 
 .. include:: results.rst
 
 In the same CI run every drawn cell passes both DRC decks and LVS and holds its own row
-(``signoff/akips_cells.toml``), and a full-scale hold on the extracted hold path droops 0.16 mV over
-5 us at fast_hot (``core_droop``, 2 mV allowed). The assembled channel passes DRC, LVS and its LEF check,
+(``signoff/akips_cells.toml``). The assembled channel passes DRC, LVS and its LEF check,
 and its flat extraction, with the wiring between the cells, carries a 1.6 fC hit at 91.1 % (tt) and
 95.0 % (fast_hot) and holds an INL over the model's five charges of 0.17 % (tt) and 0.26 % (fast_hot) of
 full scale (``signoff/akips_channel.toml``). At ss, 1.62 V, 0 C with low resistors and capacitors, where the levels
@@ -256,8 +265,10 @@ Figures here are from the run named under Results, on transistors, unless the mo
   ``rst_n`` only with ``busy`` low, or expect the next few holds to be off by up to the tail's level.
 - A refresh every 5.54 us keeps ``busy`` high 8.7 % of the time while idle, so that share of hits is
   lost at any rate, and a hit in the recovery wait restarts the 6 us wait.
-- At the slow and fast corners the shared input is within 0.1 % of full scale only 62 to 72 ns after
-  ``sel``. The rows are taken at 60 ns, where the rest of the settling is part of each held value;
-  sampling at 80 ns leaves less than 0.1 % at every corner.
+- Left at ``vdd`` - 0.3 V by another channel, the shared input is within 0.1 % of full scale 49 ns
+  after ``sel`` at tt and only 62 to 72 ns after it at the slow and fast corners. The rows are taken at
+  60 ns, where the rest of the settling is part of each held value. Left at 0.2 V, it settles more
+  slowly and is not within 0.1 % of full scale 80 ns after ``sel`` at tt and slow_cold, so a value read
+  60 to 80 ns after ``sel`` carries part of the level that the previous channel left.
 - After power-up ``rst_n`` must stay low for 30 us; a discriminator left high by a shorter reset is
   cleared by a reset of 13 us or more.

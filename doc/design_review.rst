@@ -389,3 +389,23 @@ extraction and its script), and the plan for drawing the rest of the channel was
        (open: the flat channel's ``channel`` runs, 19 minutes each, and the trim samples that run
        again are next).
      - the README's run-time table
+
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Settling claimed from the far end, run from ``vdd`` - 0.3 V; one trim claimed for every supply
+       and temperature; the droop row's conditions unstated.
+     - minor
+     - Datasheet and README say what holds.
+     - documents only; no bench

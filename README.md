@@ -16,8 +16,10 @@ commit `68094e7` (`.ci/run` in a fresh clone, `signoff run signoff/akips.toml`),
 that their drawn cells carry as wire loads, and the peak detector, switch, hold capacitor and follower
 simulated from their drawn, capacitance-extracted cells; "model" the real-number model against the same
 transistors; "RTL" the controller's Icarus benches; "routed netlist" the controller after the stock
-OpenROAD flow. Rows with mismatch samples give the range over 20 samples at each corner. The table is
-written by `doc/plots.py`.
+OpenROAD flow. Rows with mismatch samples give the range over 20 samples at each corner. The `droop` row
+reads `aout` during one readout that `sel` holds for the 5 us; a held value that waits 5 us for its
+readout droops 0.16 mV at the hold node at fast_hot (`core_droop` in `signoff/akips_cells.toml`, same CI
+run). The table is written by `doc/plots.py`.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | from | status |
 |---|---|---|---|---|---|---|---|
@@ -151,7 +153,7 @@ simulate under `build/layout`.
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V, 0 to 70 C |
 | `in` | analog in | sensor electrode, the outer plate of Cc |
-| `thr[5:0]` | digital in | threshold DAC code, static |
+| `thr[5:0]` | digital in | threshold DAC code, static, trimmed at the supply and temperature of use |
 | `clk` | digital in | 50 MHz |
 | `rst_n` | digital in | asynchronous reset, active low, released through a synchroniser; low for 30 us after power-up |
 | `sel` | digital in | the ADC sequencer grants the shared input to this channel |
