@@ -142,7 +142,8 @@ the controller's Icarus benches; "routed netlist" the controller after the stock
 mismatch samples give the range over 20 samples at each corner. Stretch rows gate nothing. The ``droop``
 row reads ``aout`` during one readout that ``sel`` holds for the 5 us; a held value that waits 5 us for
 its readout droops 0.16 mV at the hold node at fast_hot (``core_droop`` on the extracted hold path, in
-``signoff/akips_cells.toml``, 2 mV allowed). The table is written by ``doc/plots.py`` from that run.
+``signoff/akips_cells.toml`` in the same CI run, 2 mV allowed). The table is written by
+``doc/plots.py`` from that run.
 
 .. include:: results.rst
 
@@ -265,10 +266,10 @@ Figures here are from the run named under Results, on transistors, unless the mo
   ``rst_n`` only with ``busy`` low, or expect the next few holds to be off by up to the tail's level.
 - A refresh every 5.54 us keeps ``busy`` high 8.7 % of the time while idle, so that share of hits is
   lost at any rate, and a hit in the recovery wait restarts the 6 us wait.
-- Left at ``vdd`` - 0.3 V by another channel, the shared input is within 0.1 % of full scale 49 ns
-  after ``sel`` at tt and only 62 to 72 ns after it at the slow and fast corners. The rows are taken at
-  60 ns, where the rest of the settling is part of each held value. Left at 0.2 V, it settles more
-  slowly and is not within 0.1 % of full scale 80 ns after ``sel`` at tt and slow_cold, so a value read
-  60 to 80 ns after ``sel`` carries part of the level that the previous channel left.
+- Left at ``vdd`` - 0.3 V by another channel, the shared input reaches 0.1 % of full scale after the
+  times under Timing, later than 60 ns at the slow and fast corners. The rows are taken at 60 ns, where
+  the rest of the settling is part of each held value. Left at 0.2 V, it settles more slowly and is
+  not within 0.1 % of full scale 80 ns after ``sel`` at tt and slow_cold, so a value read 60 to 80 ns
+  after ``sel`` carries part of the level that the previous channel left.
 - After power-up ``rst_n`` must stay low for 30 us; a discriminator left high by a shorter reset is
   cleared by a reset of 13 us or more.
